@@ -7,21 +7,41 @@ endif
 
 CELLS := ibaref_startup ibaref_generator ibaref_load ibaref_core ibaref_comparator ibaref_top
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
-NETLISTS := $(CELLS:%=spice/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists clean
+.PHONY: all build netlists trim test signoff clean
 
-all: netlists
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: build trim
+
+build: $(CELLS:%=build/netlist/%.spice) cosim
+
+# MAIN JOB
+# The whole circuit trimmed by the FSM at the typical corner.
+trim: build
+	signoff sim signoff/ibaref.toml trim_loop --corner tt
+
+# CHECKS
+test: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	python3 -m pytest -q tests
 
 # NETLISTS
-netlists: $(NETLISTS)
+# build/netlist is what the schematics give now; spice/ is the committed copy that sign-off
+# simulates and compares with it, renewed by `make netlists`.
+netlists: $(CELLS:%=spice/%.spice)
 
-spice/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc
-	@mkdir -p $(HOME)/.xschem build/xschem
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem build/xschem build/netlist
 	$(XSCHEM) -o $(CURDIR)/build/xschem xschem/$*.sch
 	@test -s build/xschem/$*.spice
 	sed -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/$*.spice > $@
+
+spice/%.spice: build/netlist/%.spice
+	cp $< $@
 
 -include rtl/rtl.mk
 

@@ -1,0 +1,28 @@
+* IBAREF with VDDD rising 3 ms after VDDA
+.include spice/ibaref_top.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/nominal.spice
+.param vdd_ramp = 10u vddd_delay = 3m
+.include benches/supplies.spice
+.include benches/loads.spice
+.include benches/trim_drive.spice
+
+.control
+set num_threads=1
+
+* CODE-32 OPERATING POINT
+op
+let vfinal = v(vref)
+
+* VDDD OFF, THEN LATE
+* The bus stays low throughout, as it is before RST_N, so the core must sit at code 32.
+save vref
+tran 2u 6m uic
+meas tran vref_off avg v(vref) from=2.9m to=3m
+let off_error = 100 * abs(vref_off - vfinal) / vfinal
+echo "vddd_off_error_pct = $&off_error"
+let t_from = 3m
+let t_zero = 3m
+.endc
+.include benches/measure/settle.ctl
+.end

@@ -1,0 +1,138 @@
+"""Measurement code of the benches, run by ngspice on stand-in signals with known answers."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+
+
+def run_case(name, tmp_path, params=None, edit=None):
+    """Runs a case deck with some .param values replaced; returns (figures, output)."""
+    text = (CASES / f"{name}.sp").read_text()
+    for key, value in (params or {}).items():
+        text, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value}", text, flags=re.M)
+        assert count == 1, f"no .param {key} in {name}.sp"
+    if edit:
+        text = edit(text)
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    clean = result.returncode == 0 and "Error" not in output and "ERROR" not in output
+    return figures, clean
+
+
+# TRIM STEPS
+@pytest.mark.parametrize("odd_code, odd_step, worst", [(40, "3m", "max"), (5, "3m", "max"), (20, "-3m", "min")])
+def test_steps_find_the_odd_step(tmp_path, odd_code, odd_step, worst):
+    figures, _ = run_case("steps", tmp_path, {"odd_code": odd_code, "odd_step": odd_step})
+    bump = float(odd_step.replace("m", "e-3"))
+    vref = [0.2 + 1e-3 * code + (bump if code > odd_code else 0) for code in range(64)]
+    steps = [100 * (vref[code + 1] - vref[code]) / vref[code] for code in range(63)]
+    expected = min(steps) if worst == "min" else max(steps)
+    assert figures[f"step_{worst}_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures[f"step_{worst}_lower_code"] == odd_code
+
+
+def test_steps_positive_ends(tmp_path):
+    figures, _ = run_case("steps", tmp_path)
+    assert figures["step_min_pct"] == pytest.approx(100 * 1e-3 / 0.265, rel=1e-4)
+    assert figures["step_min_lower_code"] == 62
+    assert figures["vref_code0_mv"] == pytest.approx(200, rel=1e-6)
+
+
+def test_steps_short_sweep_fails(tmp_path):
+    figures, clean = run_case("steps", tmp_path, edit=lambda text: text.replace("dc vcode 0 63 1", "dc vcode 0 31 1"))
+    assert not clean
+    assert "step_max_pct" not in figures
+
+
+# SEARCH
+@pytest.mark.parametrize("target, code", [(0.2455, 45), (0.2325, 32), (0.2315, 31), (0.1999, 0), (0.27, 63)])
+def test_sar_keeps_highest_code_below_target(tmp_path, target, code):
+    figures, clean = run_case("sar", tmp_path, {"target_volts": target})
+    assert clean
+    assert figures["trim_code"] == code
+
+
+def test_sar_short_sweep_fails(tmp_path):
+    figures, clean = run_case("sar", tmp_path, edit=lambda text: text.replace("dc vcode 0 63 1", "dc vcode 0 40 1"))
+    assert not clean
+    assert "trim_code" not in figures
+
+
+# BOX TC
+def box_tc(slope, curve):
+    values = [0.25 * (1 + slope * (t - 27) + curve * (t - 35) ** 2) for t in range(0, 71, 5)]
+    return 1e6 * (max(values) - min(values)) / (sum(values) / len(values) * 70)
+
+
+@pytest.mark.parametrize("slope, curve", [(100e-6, 0), (-100e-6, 0), (0, 1e-6), (-40e-6, 2e-6)])
+def test_box_tc(tmp_path, slope, curve):
+    figures, clean = run_case("box_tc", tmp_path, {"slope": slope, "curve": curve})
+    assert clean
+    assert figures["tc_ppm"] == pytest.approx(box_tc(slope, curve), rel=1e-3)
+
+
+# LINE SENSITIVITY
+@pytest.mark.parametrize("slope, expected", [("5m", 2.0), ("-5m", 2.0), ("10m", 4.0)])
+def test_line_sensitivity(tmp_path, slope, expected):
+    figures, clean = run_case("line", tmp_path, {"slope": slope})
+    assert clean
+    assert figures["ls_pct_per_v"] == pytest.approx(expected, rel=1e-3)
+
+
+# SETTLING
+@pytest.mark.parametrize("shape, t_zero, expected", [
+    (0, "0", 1.0 * math.log(100)),  # RC, tau 1 ms
+    (1, "0", 3.375),                # falls into the band from above last
+    (2, "0", 3.5),                  # rises into the band from below last
+    (1, "1m", 2.375),               # counted from a later start
+])
+def test_settle_takes_last_band_entry(tmp_path, shape, t_zero, expected):
+    figures, _ = run_case("settle", tmp_path, {"shape": shape, "t_zero_param": t_zero})
+    assert figures["settle_ms"] == pytest.approx(expected, rel=2e-3)
+    assert figures["final_error_pct"] < 0.1
+
+
+def test_settle_not_reached_gives_no_time(tmp_path):
+    figures, _ = run_case("settle", tmp_path, {"shape": 3})
+    assert "settle_ms" not in figures
+    assert figures["final_error_pct"] == pytest.approx(20, rel=1e-3)
+
+
+def test_settle_without_final_value_fails(tmp_path):
+    figures, clean = run_case("settle", tmp_path, edit=lambda text: text.replace("let vfinal = 0.25\n", ""))
+    assert not clean
+    assert "settle_ms" not in figures
+
+
+# TRIM SEARCH RESULT
+@pytest.mark.parametrize("second, fifth, expected", [("0.3m", "-0.7m", 0.7), ("-0.9m", "0.4m", 0.9)])
+def test_trim_end_reads_code_error_and_kick(tmp_path, second, fifth, expected):
+    figures, _ = run_case("trim_end", tmp_path, {"kick_second": second, "kick_fifth": fifth})
+    assert figures["code"] == 45
+    assert figures["done"] == 1 and figures["fail"] == 0
+    assert figures["strobes"] == 6
+    assert figures["vref_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["strobe_excursion_mv"] == pytest.approx(expected, rel=1e-2)
+
+
+@pytest.mark.parametrize("params", [{"fail_level": 1.8}, {"done_level": 0}])
+def test_trim_end_without_clean_finish_gives_no_error(tmp_path, params):
+    figures, _ = run_case("trim_end", tmp_path, params)
+    assert "vref_error_pct" not in figures
