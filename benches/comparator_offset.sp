@@ -30,7 +30,8 @@ option reltol=1e-4
 save inp inn out vddd inp_pin vprobe#branch xdut.sa xdut.sb
 
 * OFFSET SEARCH
-* Binary search on VTARGET over +-10.24 mV in 11 trials, one strobe each from a settled operating point.
+* Each trial starts from the operating point with EN high and strobes once. Eleven halvings of
+* +-10.24 mV leave a 0.01 mV interval, and a flip point at either end of the range fails the run.
 set low = 0.23976
 set high = 0.26024
 set failed = 0
