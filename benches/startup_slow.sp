@@ -2,20 +2,29 @@
 .include spice/ibaref_top.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
-.param vdd_ramp = 10m vddd_delay = 0
+.param vdd_ramp = 10m vddd_delay = 0 t_force = 10.2m
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/trim_drive.spice
+.include benches/force_start.spice
 
 .control
 set num_threads=1
 
-* STARTED OPERATING POINT
-op
-let vfinal = v(vref)
+* REFERENCE: THE SAME RUN WITH A FORCED START
+* The final value comes from a core that is started by the bench, so a core that never starts
+* cannot pass by sitting still inside a band around its own end value.
+setplot const
+let vfinal = 0
+let vnominal = 0
+save vref vtarget_src
+tran 2u 14m uic
+meas tran vref_reference avg v(vref) from=13.9m to=14m
+let vfinal = vref_reference
+let vnominal = v(vtarget_src)[0]
+alter iforce pwl = [ 0 0 1 0 ]
 
 * SLOW RAMP, TIMED FROM ITS END
-save vref
 tran 5u 14m uic
 let t_from = 0
 let t_zero = 10m

@@ -8,6 +8,7 @@
 
 * TESTER
 * 1 kHz clock rising at 1, 2, 3 ... ms; RST_N released at 0.3 ms; START high across the 1 ms edge.
+* The search ends by 13 ms; VREF is read over the last 0.5 ms, after the comparator has been off for 2.5 ms.
 Vclk clk_src 0 pulse(0 {vddd} 1m 10n 10n 0.5m 1m)
 Rclk clk_src clk 1k
 Vrst_n rst_n_src 0 pwl(0 0 0.3m 0 {0.3m + 10n} {vddd})
@@ -36,8 +37,8 @@ Rclk_out clk_out cmp_clk 1k
 
 .control
 set num_threads=1
-save vref vtarget vddd cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
-tran 1u 14m uic
+save vref vtarget vtarget_src vddd cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
+tran 1u 16m uic
 .endc
 .include benches/measure/trim_end.ctl
 .end

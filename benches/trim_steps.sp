@@ -3,15 +3,17 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
+.param t_count = 3m dwell = 0.5m
 .include benches/supplies.spice
 .include benches/loads.spice
-.include benches/trim_drive.spice
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15
+.include benches/trim_count.spice
+.options reltol=1e-5 vntol=1e-8
 
 .control
 set num_threads=1
-dc vcode 0 63 1
-let vref_code = v(vref)
+save vref t_count_node dwell_node
+tran 2u 35.1m uic
 .endc
+.include benches/measure/count.ctl
 .include benches/measure/steps.ctl
 .end

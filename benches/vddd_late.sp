@@ -2,21 +2,30 @@
 .include spice/ibaref_top.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
-.param vdd_ramp = 10u vddd_delay = 3m
+.param vdd_ramp = 10u vddd_delay = 3m t_force = 100u
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/trim_drive.spice
+.include benches/force_start.spice
 
 .control
 set num_threads=1
 
-* CODE-32 OPERATING POINT
-op
-let vfinal = v(vref)
+* REFERENCE: THE SAME RUN WITH A FORCED START
+* The final value comes from a core that is started by the bench, so a core that never starts
+* cannot pass by sitting still inside a band around its own end value.
+setplot const
+let vfinal = 0
+let vnominal = 0
+save vref vtarget_src
+tran 2u 6m uic
+meas tran vref_reference avg v(vref) from=5.9m to=6m
+let vfinal = vref_reference
+let vnominal = v(vtarget_src)[0]
+alter iforce pwl = [ 0 0 1 0 ]
 
 * VDDD OFF, THEN LATE
 * The bus stays low throughout, as it is before RST_N, so the core must sit at code 32.
-save vref
 tran 2u 6m uic
 meas tran vref_off avg v(vref) from=2.9m to=3m
 let off_error = 100 * abs(vref_off - vfinal) / vfinal

@@ -107,6 +107,7 @@ def test_settle_takes_last_band_entry(tmp_path, shape, t_zero, expected):
     figures, _ = run_case("settle", tmp_path, {"shape": shape, "t_zero_param": t_zero})
     assert figures["settle_ms"] == pytest.approx(expected, rel=2e-3)
     assert figures["final_error_pct"] < 0.1
+    assert figures["started_pct"] == pytest.approx(125, rel=1e-3)
 
 
 def test_settle_not_reached_gives_no_time(tmp_path):
@@ -136,3 +137,18 @@ def test_trim_end_reads_code_error_and_kick(tmp_path, second, fifth, expected):
 def test_trim_end_without_clean_finish_gives_no_error(tmp_path, params):
     figures, _ = run_case("trim_end", tmp_path, params)
     assert "vref_error_pct" not in figures
+
+
+# COUNTING BUS
+@pytest.mark.parametrize("hold", [45, 18])
+def test_count_reads_every_code_and_holds_one(tmp_path, hold):
+    figures, clean = run_case("count", tmp_path, {"hold": hold})
+    assert clean
+    assert figures["count_error_uv"] < 1
+    assert figures["held_mv"] == pytest.approx(200 + hold, abs=1e-3)
+
+
+def test_count_too_short_fails(tmp_path):
+    figures, clean = run_case("count", tmp_path, edit=lambda text: text.replace("tran 1u 13.9m", "tran 1u 8m"))
+    assert not clean
+    assert "count_error_uv" not in figures

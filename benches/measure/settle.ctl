@@ -1,5 +1,5 @@
 * Settling of v(vref) into the 1% band around vfinal
-* Needs vfinal, t_from (crossings before it are ignored) and t_zero (the time the figure counts from).
+* Needs vfinal, vnominal (the declared nominal VREF), t_from (crossings before it are ignored) and t_zero (the time the figure counts from).
 * A VREF that ends outside the band has no settling time, so none is printed and the run fails.
 .control
 let band_low = 0.99 * vfinal
@@ -14,9 +14,9 @@ let t_end = time[length(time) - 1]
 let t_window = t_end - 100u
 meas tran vref_end avg v(vref) from=$&t_window to=$&t_end
 let final_error = 100 * abs(vref_end - vfinal) / vfinal
-let vref_end_mv = 1000 * vref_end
+let started = 100 * vref_end / vnominal
 echo "final_error_pct = $&final_error"
-echo "vref_end_mv = $&vref_end_mv"
+echo "started_pct = $&started"
 
 let t_settled = t_low
 if t_high > t_low

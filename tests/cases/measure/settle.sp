@@ -19,6 +19,7 @@ set num_threads=1
 save vref
 tran 1u 8m
 let vfinal = 0.25
+let vnominal = 0.2
 let t_from = t_from_param
 let t_zero = t_zero_param
 .endc

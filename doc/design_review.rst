@@ -1,0 +1,90 @@
+IBAREF design review
+====================
+
+The plan was reviewed before design work by reviewers who had no part in it. Their findings
+R1 to R8 were worked by hand from the kit's model cards, and the plan carries every fix. A second
+reading of the plan and the specification gave the cases S1 to S4, each of which we checked with
+the shortest simulation that could show it, where its part exists. The table keeps the failing
+case, its severity, the fix, and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A StrongARM pair of 450 um² per side kicks VREF (3 MOhm) by about 200 mV at the strobe, so every
+       trial reads high and the search ends at code 0 with FAIL.
+     - high
+     - EN-gated PMOS-input preamplifier with gain of 10 or more ahead of the StrongARM, holding the large pair.
+     - comparator_offset with unequal source impedances (3 MOhm and 2 pF against 10 kOhm and 10 pF);
+       trim_loop_typical and vref_trimmed; strobe_excursion_mv printed by trim_loop.
+   * - R2
+     - The 0 to 1 step reaches 1.0 to 1.1% of VREF(0) at ff, 70 C with a base of 20 units.
+     - high
+     - Base B chosen from the trim coefficient measured on the first cut, each step divided by VREF
+       at its lower code.
+     - trim_step_min and trim_step_max at every corner, with the code of the largest step printed.
+       The ff, 70 C, 1.4 V crossing is still to be run outside CI (listed as pending).
+   * - R3
+     - The input pair alone spends the 0.5 mV offset budget, and a 30-sample sigma has 13% standard error.
+     - medium
+     - Preamplifier pair of 700 um² or more per side, gain of 10 or more, 0.40 mV true sigma as target.
+     - comparator_offset_sigma (30 samples). The 300-sample record outside CI is still to be run.
+   * - R4
+     - A search that ends at code 0 never compared code 0, and one that ends at 63 always read low,
+       so good parts are rejected or the bench copies the FSM's rule.
+     - medium
+     - One more strobe at code 0; FAIL when the code is 63, or 0 with VREF(0) above VTARGET.
+     - FSM cosimulation test with targets between VREF(0) and VREF(1), below VREF(0), between VREF(62)
+       and VREF(63) and above VREF(63). The self-checking bench around the model is still to be written.
+   * - R5
+     - The model's trim term in Celsius is flat at 0 C, and n and B fitted at 27 C miss the slope at ff, 70 C.
+     - medium
+     - T in kelvin, n(T) fitted from codes 0, 32 and 63 at 0, 27 and 70 C.
+     - Open until the model is written (pending).
+   * - R6
+     - With VDDD off or before RST_N all trim gates are low, so VREF sits at code 0, 14% low.
+     - medium
+     - The 32-unit switch is driven through an inverter on VDDA from TRIM5_N, and every trim input has a
+       weak pull-down, so an unpowered or all-low bus means code 32.
+     - vddd_late deck: rows vddd_off_code32 and vddd_late_settle at every corner.
+   * - R7
+     - A model that waits for 1.4 V never becomes ready at ss, and a latched ready survives a brown-out.
+     - medium
+     - Start and release levels per corner from a slow-ramp and a brown-out run; the delay restarts on every rise.
+     - Open until the model is written (pending).
+   * - R8
+     - At ss, 0 C the branch current is about 3 nA, and hand estimates of settling reach 1.6 ms.
+     - medium
+     - VREF at most 6 pF with the comparator off, generator nodes at most 2 pF, kick of at least ten
+       times the ss, 0 C branch current; budget 1.2 ms.
+     - settle_fast_ramp at ss_cold, with the 2 pF next stage, the comparator input and wire loads on VREF.
+   * - S1
+     - At ss, 0 C, 1.4 V a core that never starts sits near 30 mV and moves by microvolts, so a band
+       around the run's own final value is met at once and both start-up rows pass.
+     - high
+     - The final value is a separately solved operating point of the started core at the same corner
+       and code, and VREF must end within 1% of it; the settling time is not printed otherwise.
+     - Rows settle_fast_ramp_final, startup_slow_ramp_final, settle_started and startup_slow_started.
+   * - S2
+     - Layout wiring on VREF moves settling, TC and line sensitivity while the rows are judged on the schematic.
+     - high
+     - Once the core is drawn, the five rows bound to the extracted core run on its extracted netlist.
+     - Not built yet: the core is not drawn (pending, layout_core).
+   * - S3
+     - The search ends at code 63 with FAIL asserted and VREF 0.8% low, so vref_trimmed passes on a
+       part that the tester must reject.
+     - medium
+     - trim_loop gives no VREF error unless DONE is high and FAIL low at the end of the search.
+     - Rows trim_loop_done and trim_loop_no_fail at every corner; on mismatch samples the missing figure fails vref_trimmed_mismatch.
+   * - S4
+     - The model's start-up delay taken from a slow ramp and a shallow brown-out is far shorter than a
+       start from 0 V, so a chip sequenced on the model uses VREF too early.
+     - medium
+     - The delay comes per corner from the settle bench's 10 us ramp from a discharged core, measured from the start level.
+     - Not built yet: the rule is part of the model's pending item.
