@@ -1,0 +1,113 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -300 40 0 0 {name=p3 lab=PB}
+C {devices/iopin.sym} -300 60 0 0 {name=p4 lab=NG}
+C {devices/iopin.sym} -300 80 0 0 {name=p5 lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MK
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDDA}
+T {MK, MKX: kick NG and X while KICK is low.
+W=0.42 L=4 bounds the kick well above the
+branch current at ss, 0 C without pushing the
+loop past its upper root} -140 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MKX
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l5 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MS
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDDA}
+T {MS: full mirror unit, so KICK
+charges in tens of us once
+the loop conducts} 460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=ML
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {ML: off device. Its leakage holds KICK low
+against the leakage of MS while the loop is
+off, and is all that flows once KICK is high} -140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l18 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {MC: MOS capacitor, about 130 fF, keeps KICK
+low while VDDA ramps in 10 us} 360 50 0 0 0.2 0.2 {}

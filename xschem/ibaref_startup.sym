@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
+L 4 -100 0 -80 0 {}
+T {VDDA} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 4 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PB dir=inout}
+L 4 -100 40 -80 40 {}
+T {PB} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=NG dir=inout}
+L 4 -100 60 -80 60 {}
+T {NG} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=X dir=inout}
+L 4 -100 80 -80 80 {}
+T {X} -75 74 0 0 0.15 0.15 {}
+T {@symname} -70 -45 0 0 0.2 0.2 {}
+T {@name} -70 105 0 0 0.2 0.2 {}
