@@ -20,7 +20,7 @@ build: $(CELLS:%=build/netlist/%.spice) cosim
 # MAIN JOB
 # The whole circuit trimmed by the FSM at the typical corner.
 trim: build
-	signoff sim signoff/ibaref.toml trim_loop --corner tt
+	signoff sim signoff/ibaref.toml trim_loop --corner tt --samples 0
 
 # CHECKS
 test: build

@@ -68,9 +68,11 @@ case, its severity, the fix, and the test or run that covers it now.
      - At ss, 0 C, 1.4 V a core that never starts sits near 30 mV and moves by microvolts, so a band
        around the run's own final value is met at once and both start-up rows pass.
      - high
-     - The final value is a separately solved operating point of the started core at the same corner
-       and code, and VREF must end within 1% of it; the settling time is not printed otherwise.
+     - The final value comes from a reference run in the same deck whose start is forced by the bench,
+       at the same corner and code. VREF must end within 1% of it, or no settling time is printed.
      - Rows settle_fast_ramp_final, startup_slow_ramp_final, settle_started and startup_slow_started.
+       With the kick devices cut, the settle bench at ss_cold fails with a final error of 200%: the loop
+       ended in its high-current state, which the started rows also reject.
    * - S2
      - Layout wiring on VREF moves settling, TC and line sensitivity while the rows are judged on the schematic.
      - high

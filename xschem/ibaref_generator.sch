@@ -95,8 +95,8 @@ its drain sits at VGS(HV) like M7.
 Wide to hold the HV device far
 below moderate inversion} 420 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 60 0 0 {name=M2
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l17 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l18 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {M2: HV, W=2 L=8. Narrow enough for
-the branch current, wide enough that the
-upper (PMOS-limited) root stays above
-the operating point up to about 110 C at ff} 420 40 0 0 0.2 0.2 {}
+T {M2: HV, W=4 L=16. Same W/L as the
+first cut, so the branch current and the
+upper-root margin stay, but the longer
+channel bows VGS2 less over 0 to 70 C} 420 40 0 0 0.2 0.2 {}

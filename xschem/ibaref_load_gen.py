@@ -6,6 +6,7 @@ import pathlib
 BASE_UNITS = 34
 UNIT_W = 0.5
 UNIT_L = 20
+MIRROR_COPIES = 8
 
 FET_ATTRS = """nf=1
 mult=1
@@ -55,28 +56,36 @@ for index, (kind, net) in enumerate(ports):
     lines.append(f"C {{devices/{kind}.sym}} -400 {index * 20} 0 0 {{name=p{index + 1} lab={net}}}")
 
 # MIRROR OUTPUT AND HV LOAD DEVICE
-for k in range(2):
+for k in range(MIRROR_COPIES):
     fet(f"MP6_{k}", "pfet_01v8", 0 + 120 * k, -400, 16, 8, "X", "PB", "VDDA", "VDDA")
-text("MP6_0, MP6_1: two copies of the\nW=16 L=8 mirror unit, so the\nload carries twice the generator\nbranch current for VREF settling", 0, -520)
-fet("M8", "nfet_g5v0d10v5", 300, -400, 20, 10, "VREF", "X", "VSS", "VSS")
-text("M8: WL 200 um2 for VREF matching,\nW/L sets the zero-TC point\nwith the NV load at code 32", 300, -520)
+text(f"MP6: {MIRROR_COPIES} copies of the W=16 L=8 mirror unit.\nThe high load current keeps M8 near\n70 nA per square at 27 C, above the\nrange where the HV slope factor bends", 0, -520)
+fet("M8", "nfet_g5v0d10v5", 120 * MIRROR_COPIES + 100, -400, 12, 20, "VREF", "X", "VSS", "VSS")
+text("M8: W=12 L=20, WL 240 um2 for VREF\nmatching. W sets the zero-TC point\nwith the NV load at code 32", 120 * MIRROR_COPIES + 100, -520)
 
 # NV LOAD UNITS
-text(f"M7 units: W={UNIT_W} L={UNIT_L} (10 um2) each, body at VSS.\n"
+text(f"M7 units: two devices W={UNIT_W} L={UNIT_L} in series, body at VSS.\n"
+     "The stack halves the unit W/L so that the load tilts less PTAT.\n"
      f"{BASE_UNITS} base units always on, then segments of\n1, 2, 4, 8, 16 and 32 units whose sources\n"
      "are switched to VREF. B sets the largest step.", 0, -300)
 x0, y0 = 0, -150
+
+
+def unit(name, x, y, source, middle):
+    fet(f"{name}A", "nfet_01v8", x, y, UNIT_W, UNIT_L, "X", "X", middle, "VSS")
+    fet(f"{name}B", "nfet_01v8", x, y + 120, UNIT_W, UNIT_L, middle, "X", source, "VSS")
+
+
+# Each segment shares one stack midpoint, so its units act as one wider stack.
 for k in range(BASE_UNITS):
-    fet(f"M7B_{k}", "nfet_01v8", x0 + 100 * (k % 16), y0 + 120 * (k // 16), UNIT_W, UNIT_L, "X", "X", "VREF", "VSS")
+    unit(f"M7B_{k}", x0 + 100 * (k % 16), y0 + 240 * (k // 16), "VREF", "MIDB")
 row = (BASE_UNITS + 15) // 16 + 1
 for bit in range(6):
     for k in range(2 ** bit):
-        fet(f"M7S{bit}_{k}", "nfet_01v8", x0 + 100 * (k % 16), y0 + 120 * (row + k // 16),
-            UNIT_W, UNIT_L, "X", "X", f"SEG{bit}", "VSS")
+        unit(f"M7S{bit}_{k}", x0 + 100 * (k % 16), y0 + 240 * (row + k // 16), f"SEG{bit}", f"MID{bit}")
     row += max(1, 2 ** bit // 16)
 
 # SEGMENT SWITCHES
-ysw = y0 + 120 * (row + 1)
+ysw = y0 + 240 * (row + 1)
 text("MSW: source-side switches, gate drive near VDDA\nagainst VREF, so R_on drop is microvolts", 0, ysw - 80)
 for bit in range(6):
     gate = "T5" if bit == 5 else f"TRIM{bit}"

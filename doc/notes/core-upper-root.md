@@ -12,5 +12,6 @@ The generator solves VGS2(HV) = VGS1(NV) + VGS3(NV) at one current. In weak inve
 ## Fix
 
 - M2 is W=2 L=8 and M1, M3 are W=48 L=8, so the low root survives up to about 110 C at ff (DC temperature sweep of the generator and load without start-up).
+- The second attempt keeps the W/L of M2 at W=4 L=16. A broken-loop DC sweep at ff finds the low root up to 70 C. The 110 C margin was not rechecked.
 - Every figure of the core comes from a transient from discharged nodes, checked against a 20 ms reference run.
 - The kick is bounded (W=0.42 L=4 PMOS devices) because a kick that drives the loop past the upper root latches it there.

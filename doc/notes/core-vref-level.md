@@ -10,3 +10,4 @@ Because mH > mN, the term (mH − mN)·VT·ln(I) in VREF carries that strongly P
 
 - The trim coefficient is about 1.25·VT with the body of M7 at VSS, so B = 34 keeps the largest step under 0.85% at ff_hot on the lower VREF.
 - The box TC at code 32 is dominated by curvature (VREF peaks near 30 C), not by tilt.
+- With the load of the second attempt (eight mirror copies, M8 W=12 L=20, stacked M7 units) the zero-TC level at code 32 is 224 mV at tt.
