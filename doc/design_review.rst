@@ -29,12 +29,15 @@ case, its severity, the fix, and the test or run that covers it now.
      - Base B chosen from the trim coefficient measured on the first cut, each step divided by VREF
        at its lower code.
      - trim_step_min and trim_step_max at every corner, with the code of the largest step printed.
-       The ff, 70 C, 1.4 V crossing is still to be run outside CI (listed as pending).
+       The coefficient measured on the first cut is about 1.25 VT (M7's body at VSS), so B is 34.
+       The ff, 70 C, 1.4 V crossing, run once outside CI on the schematic, gives a largest step of
+       0.76% (code 0 to 1) and a smallest of 0.18%.
    * - R3
      - The input pair alone spends the 0.5 mV offset budget, and a 30-sample sigma has 13% standard error.
      - medium
      - Preamplifier pair of 700 um² or more per side, gain of 10 or more, 0.40 mV true sigma as target.
-     - comparator_offset_sigma (30 samples). The 300-sample record outside CI is still to be run.
+     - comparator_offset_sigma (30 samples, 0.30 mV on the schematic). The 300-sample record outside CI
+       gives 0.36 mV (comparator note on the 300-sample offset record).
    * - R4
      - A search that ends at code 0 never compared code 0, and one that ends at 63 always read low,
        so good parts are rejected or the bench copies the FSM's rule.
@@ -63,7 +66,8 @@ case, its severity, the fix, and the test or run that covers it now.
      - medium
      - VREF at most 6 pF with the comparator off, generator nodes at most 2 pF, kick of at least ten
        times the ss, 0 C branch current; budget 1.2 ms.
-     - settle_fast_ramp at ss_cold, with the 2 pF next stage, the comparator input and wire loads on VREF.
+     - settle_fast_ramp at ss_cold, with the 2 pF next stage, the comparator input and wire loads on VREF
+       (0.80 ms on the schematic).
    * - S1
      - At ss, 0 C, 1.4 V a core that never starts sits near 30 mV and moves by microvolts, so a band
        around the run's own final value is met at once and both start-up rows pass.

@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-This is the first cut of the whole circuit: every block is transistors on the schematic, the FSM runs in the loop through Verilator, and the typical-corner trim is signed off as a met row. Corners, mismatch, layout and the model come next, and their open items are in `signoff/pending`.
+This is the first cut of the whole circuit: every block is transistors on the schematic, the FSM runs in the loop through Verilator, and the typical-corner trim is a met row of `signoff run`. Corners, mismatch, layout and the model come next, and their open items are in `signoff/pending`.
 
 ## Block diagram
 
