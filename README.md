@@ -38,6 +38,8 @@ Figures below are from the schematic netlists (no layout exists yet), at the cor
 | Comparator offset, sigma of 30 samples | at most 0.5 mV | 0.298 mV | tt |
 | Model agreement, FSM bench, reset test and flow | see `signoff/pending` | not built yet | |
 
+The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts).
+
 The project's own rows are met at every corner: DONE high and FAIL low after the search, both start-up runs ending within 0.01% of the bench-started reference and at 95% to 104% of the nominal, and VREF with VDDD unpowered within 0.03% of its code-32 value. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot).
 
 Run: `signoff run signoff/ibaref.toml` on commit 87a6b4d (schematic netlists, SIGNOFF FAIL because the trimmed-TC row was not yet listed as pending; it is listed now).
