@@ -9,7 +9,7 @@ CELLS := ibaref_startup ibaref_generator ibaref_load ibaref_core ibaref_comparat
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build netlists trim test signoff clean
+.PHONY: all build netlists trim test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -21,8 +21,8 @@ case, its severity, the fix, and the test or run that covers it now.
        trial reads high and the search ends at code 0 with FAIL.
      - high
      - EN-gated PMOS-input preamplifier with gain of 10 or more ahead of the StrongARM, holding the large pair.
-     - comparator_offset with unequal source impedances (3 MOhm and 2 pF against 10 kOhm and 10 pF);
-       trim_loop_typical and vref_trimmed; strobe_excursion_mv printed by trim_loop.
+     - comparator_offset with unequal source impedances (3 MOhm and 2 pF against 10 kOhm and 10 pF),
+       trim_loop_typical and vref_trimmed, and the strobe excursion that trim_loop prints.
    * - R2
      - The 0 to 1 step reaches 1.0 to 1.1% of VREF(0) at ff, 70 C with a base of 20 units.
      - high
@@ -42,7 +42,7 @@ case, its severity, the fix, and the test or run that covers it now.
      - A search that ends at code 0 never compared code 0, and one that ends at 63 always read low,
        so good parts are rejected or the bench copies the FSM's rule.
      - medium
-     - One more strobe at code 0; FAIL when the code is 63, or 0 with VREF(0) above VTARGET.
+     - One more strobe at code 0. FAIL is asserted at code 63, or at code 0 with VREF(0) above VTARGET.
      - FSM cosimulation test with targets between VREF(0) and VREF(1), below VREF(0), between VREF(62)
        and VREF(63) and above VREF(63). The self-checking bench around the model is still to be written.
    * - R5
@@ -59,13 +59,13 @@ case, its severity, the fix, and the test or run that covers it now.
    * - R7
      - A model that waits for 1.4 V never becomes ready at ss, and a latched ready survives a brown-out.
      - medium
-     - Start and release levels per corner from a slow-ramp and a brown-out run; the delay restarts on every rise.
+     - Start and release levels per corner from a slow-ramp and a brown-out run. The delay restarts on every rise.
      - Open until the model is written (pending).
    * - R8
      - At ss, 0 C the branch current is about 3 nA, and hand estimates of settling reach 1.6 ms.
      - medium
      - VREF at most 6 pF with the comparator off, generator nodes at most 2 pF, kick of at least ten
-       times the ss, 0 C branch current; budget 1.2 ms.
+       times the ss, 0 C branch current, and a budget of 1.2 ms.
      - settle_fast_ramp at ss_cold, with the 2 pF next stage, the comparator input and wire loads on VREF
        (0.80 ms on the schematic).
    * - S1
@@ -87,7 +87,7 @@ case, its severity, the fix, and the test or run that covers it now.
        part that the tester must reject.
      - medium
      - trim_loop gives no VREF error unless DONE is high and FAIL low at the end of the search.
-     - Rows trim_loop_done and trim_loop_no_fail at every corner; on mismatch samples the missing figure fails vref_trimmed_mismatch.
+     - Rows trim_loop_done and trim_loop_no_fail at every corner. On mismatch samples the missing figure fails vref_trimmed_mismatch.
    * - S4
      - The model's start-up delay taken from a slow ramp and a shallow brown-out is far shorter than a
        start from 0 V, so a chip sequenced on the model uses VREF too early.
