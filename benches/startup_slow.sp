@@ -12,17 +12,11 @@
 set num_threads=1
 
 * REFERENCE: THE SAME RUN WITH A FORCED START
-* The final value comes from a core that is started by the bench, so a core that never starts
-* cannot pass by sitting still inside a band around its own end value.
-setplot const
-let vfinal = 0
-let vnominal = 0
-save vref vtarget_src
-tran 2u 14m uic
-meas tran vref_reference avg v(vref) from=13.9m to=14m
-let vfinal = vref_reference
-let vnominal = v(vtarget_src)[0]
-alter iforce pwl = [ 0 0 1 0 ]
+set reference_stop = 14m
+set reference_from = 13.9m
+.endc
+.include benches/reference_run.ctl
+.control
 
 * SLOW RAMP, TIMED FROM ITS END
 tran 5u 14m uic

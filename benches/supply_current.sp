@@ -2,7 +2,7 @@
 .include spice/ibaref_top.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
-.param vdd_ramp = 10u vddd_delay = 0 t_force = 100u
+.param vdd_ramp = 10u vddd_delay = 0
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/trim_drive.spice

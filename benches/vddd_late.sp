@@ -12,17 +12,11 @@
 set num_threads=1
 
 * REFERENCE: THE SAME RUN WITH A FORCED START
-* The final value comes from a core that is started by the bench, so a core that never starts
-* cannot pass by sitting still inside a band around its own end value.
-setplot const
-let vfinal = 0
-let vnominal = 0
-save vref vtarget_src
-tran 2u 6m uic
-meas tran vref_reference avg v(vref) from=5.9m to=6m
-let vfinal = vref_reference
-let vnominal = v(vtarget_src)[0]
-alter iforce pwl = [ 0 0 1 0 ]
+set reference_stop = 6m
+set reference_from = 5.9m
+.endc
+.include benches/reference_run.ctl
+.control
 
 * VDDD OFF, THEN LATE
 * The bus stays low throughout, as it is before RST_N, so the core must sit at code 32.
