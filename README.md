@@ -42,7 +42,7 @@ The trimmed-TC row is missed after three recorded design attempts. VREF bows ove
 
 The project's own rows are met at every corner: DONE high and FAIL low after the search, both start-up runs ending within 0.01% of the bench-started reference and at 95% to 104% of the nominal, and VREF with VDDD unpowered within 0.03% of its code-32 value. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot).
 
-Run: `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit d55dcfd (schematic netlists). Its verdict is SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and both planted faults are caught.
+Run: `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit eb350c7 (schematic netlists). Its verdict is SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and both planted faults are caught.
 
 The nominal VREF is declared once, in `benches/nominal.spice`, as 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (see `doc/notes/core-vref-level.md`).
 
@@ -55,7 +55,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 25 minutes 45 seconds of wall time on 8 cores (commit d55dcfd), of which the specification rows take about 24 minutes.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 23 minutes 26 seconds of wall time on 8 cores (commit eb350c7), of which the specification rows take about 22 minutes.
 
 `make netlists` renews the committed netlists in `spice/` from the schematics. Sign-off simulates `spice/` and checks that it equals a fresh netlist of the schematics.
 
