@@ -38,41 +38,3 @@ C {devices/lab_pin.sym} 500 160 0 0 {name=l19 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l20 sig_type=std_logic lab=TRIM4}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l21 sig_type=std_logic lab=TRIM5_N}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l22 sig_type=std_logic lab=VREF}
-C {devices/capa.sym} 0 300 0 0 {name=CwPB
-m=1
-value=0.1p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l23 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 100 300 0 0 {name=CwNG
-m=1
-value=0.1p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l25 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 300 0 0 {name=CwNM
-m=1
-value=0.1p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l27 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 300 300 0 0 {name=CwX
-m=1
-value=0.1p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l29 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 300 0 0 {name=CwVREF
-m=1
-value=0.2p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l31 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {Cw capacitors are wire-load estimates
-until the core is drawn: 0.1 pF on the
-bias nets, 0.2 pF on the VREF route} 0 360 0 0 0.2 0.2 {}
