@@ -5,6 +5,10 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
+# Layout and crossing targets live beside their sources; LAYOUT_GDS lists what `build` draws.
+-include layout/layout.mk
+-include benches/crossings.mk
+
 CELLS := ibaref_startup ibaref_generator ibaref_load ibaref_core ibaref_comparator ibaref_top
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -15,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build trim
 
-build: $(CELLS:%=build/netlist/%.spice) cosim
+build: $(CELLS:%=build/netlist/%.spice) cosim $(LAYOUT_GDS)
 
 # MAIN JOB
 # The whole circuit trimmed by the FSM at the typical corner.
