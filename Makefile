@@ -5,6 +5,8 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
+.DEFAULT_GOAL := all
+
 # Layout and crossing targets live beside their sources; LAYOUT_GDS lists what `build` draws.
 -include layout/layout.mk
 -include benches/crossings.mk
