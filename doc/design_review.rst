@@ -1,10 +1,10 @@
 IBAREF design review
 ====================
 
-The plan was reviewed before design work by reviewers who had no part in it. Their findings
-R1 to R8 were worked by hand from the kit's model cards, and the plan carries every fix. A second
-reading of the plan and the specification gave the cases S1 to S4, each of which we checked with
-the shortest simulation that could show it, where its part exists. The table keeps the failing
+The plan was reviewed before design work. The findings R1 to R8 are estimates read from the
+kit's model cards, with no simulation behind them at the time, and the plan carries every fix.
+A second reading of the plan and the specification gave the cases S1 to S4, each of which we
+checked with the shortest simulation that could show it, where its part exists. The table keeps the failing
 case, its severity, the fix, and the test or run that covers it now.
 
 .. list-table::
