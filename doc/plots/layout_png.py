@@ -1,0 +1,50 @@
+# Writes doc/img/ibaref_core.png, the committed picture of the drawn core, from build/layout/ibaref_core.gds.
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+GDS = Path("build/layout/ibaref_core.gds")
+PNG = Path("doc/img/ibaref_core.png")
+
+# LAYERS
+# sky130 GDS layer, datatype, fill colour, stipple index (0 solid, 1 hollow, higher are hatches)
+LAYERS = [
+    ("nwell", 64, 20, 0xd9ecd0, 0),
+    ("hvi", 75, 20, 0xf2e2b6, 0),
+    ("diff", 65, 20, 0x3f9b3f, 0),
+    ("tap", 65, 44, 0x8b5a2b, 0),
+    ("poly", 66, 20, 0xd0312d, 3),
+    ("li1", 67, 20, 0x7b4fa0, 5),
+    ("met1", 68, 20, 0x2e6bd8, 5),
+    ("met2", 69, 20, 0xe08a00, 9),
+    ("met3", 70, 20, 0x00a6a6, 9),
+]
+
+
+def main():
+    if not GDS.is_file():
+        sys.exit(f"missing {GDS}: run make layout first")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(GDS), False)
+    view.clear_layers()
+    for name, layer, datatype, colour, stipple in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.name = name
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = stipple
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(PNG), 900, 900)
+    print(f"wrote {PNG} ({PNG.stat().st_size} bytes)")
+
+
+if __name__ == "__main__":
+    main()

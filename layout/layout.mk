@@ -1,0 +1,19 @@
+# LAYOUT
+# The core is drawn by one Magic script with the kit's device generators.
+LAYOUT_GDS := build/layout/ibaref_core.gds
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+# Magic drops to its prompt on a script error, so stdin is closed and an old GDS removed first.
+$(LAYOUT_GDS): layout/ibaref_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ibaref_core.tcl < /dev/null
+	@test -s $@
+
+# The README picture, committed
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) doc/plots/layout_png.py
