@@ -75,13 +75,16 @@ case, its severity, the fix, and the test or run that covers it now.
      - The final value comes from a reference run in the same deck whose start is forced by the bench,
        at the same corner and code. VREF must end within 1% of it, or no settling time is printed.
      - Rows settle_fast_ramp_final, startup_slow_ramp_final, settle_started and startup_slow_started.
-       With the kick devices cut, the settle bench at ss_cold fails with a final error of 200%: the loop
-       ended in its high-current state, which the started rows also reject.
+       With the kick devices cut on the schematic, the settle bench at ss_cold failed with a final error
+       of 200%: the loop ended in its high-current state. On the extracted core the forced-start
+       reference ends there too, so the final error is only 0.16%, and settle_started (224%) and the
+       settling time (4.6 ms) catch it. The planted start-up fault is held by settle_started.
    * - S2
      - Layout wiring on VREF moves settling, TC and line sensitivity while the rows are judged on the schematic.
      - high
      - Once the core is drawn, the five rows bound to the extracted core run on its extracted netlist.
-     - Not built yet: the core is not drawn (pending, layout_core).
+     - Every row of the sign-off configuration simulates the extracted core (capacitance only). The
+       comparator is not drawn and stays a schematic with its wire-load estimates.
    * - S3
      - The search ends at code 63 with FAIL asserted and VREF 0.8% low, so vref_trimmed passes on a
        part that the tester must reject.
