@@ -78,13 +78,15 @@ case, its severity, the fix, and the test or run that covers it now.
        With the kick devices cut on the schematic, the settle bench at ss_cold failed with a final error
        of 200%: the loop ended in its high-current state. On the extracted core the forced-start
        reference ends there too, so the final error is only 0.16%, and settle_started (224%) and the
-       settling time (4.6 ms) catch it. The planted start-up fault is held by settle_started.
+       settling time (4.6 ms) catch it (one run of the settle bench at ss_cold). The planted start-up
+       fault, drawn in the schematic and the layout script alike, is held by settle_started.
    * - S2
      - Layout wiring on VREF moves settling, TC and line sensitivity while the rows are judged on the schematic.
      - high
      - Once the core is drawn, the five rows bound to the extracted core run on its extracted netlist.
-     - Every row of the sign-off configuration simulates the extracted core (capacitance only). The
-       comparator is not drawn and stays a schematic with its wire-load estimates.
+     - Open. The core is drawn, and one whole run with every row on its extracted netlist (capacitance
+       only) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold, so CI still judges the
+       schematic (pending, layout_core, and the design note on the extracted core's slow start).
    * - S3
      - The search ends at code 63 with FAIL asserted and VREF 0.8% low, so vref_trimmed passes on a
        part that the tester must reject.

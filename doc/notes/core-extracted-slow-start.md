@@ -10,7 +10,7 @@ With every row simulating the extracted core (capacitance only, commit 9495376, 
 | startup_slow_ramp_final | 0.00% | 8.55% (no settling time) |
 | vddd_off_code32 | 0.03% | 1.46% |
 
-The forced-start reference still ends at 212 mV, and the runs from a discharged core approach it from below, so the loop is in its working state but creeps up after the kick has stopped. At tt and ff_hot every row is met on the extracted core, and the core current at tt falls from 47.15 nA to 45.62 nA.
+The forced-start reference still ends at 212 mV, and the runs from a discharged core approach it from below, so the loop is in its working state but creeps up after the kick has stopped. At tt and ff_hot these three rows are met on the extracted core, every other row but the trimmed TC is met at every corner, and the core current at tt falls from 47.15 nA to 45.62 nA.
 
 The extracted wiring adds 766 fF on X, 268 fF on PB, 94 fF on NM and 72 fF on NG, against the 0.1 pF estimates that the schematic carried. The drawn devices are also split into fingers (4 um for the mirror, 12 um for M1 and M3), which may fall in other model bins than the single 16 um and 48 um devices of the schematic. Which of the two slows the start has not been run apart yet.
 
