@@ -63,7 +63,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 23 minutes 26 seconds of wall time on 8 cores (commit eb350c7), of which the specification rows take about 22 minutes.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 11 minutes 3 seconds of wall time on 8 cores (commit 507c8c1), of which the specification rows of `signoff/ibaref.toml` take about 10 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref with every failing row in `signoff/pending`, SIGNOFF PASS on ibaref_core, all three planted faults caught, and 38 project tests passed.
 
 `make netlists` renews the committed netlists in `spice/` from the schematics. Sign-off simulates `spice/` and checks that it equals a fresh netlist of the schematics.
 
