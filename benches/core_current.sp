@@ -8,30 +8,14 @@ Rdda vdda_src vdda 100
 
 Xcore vdda 0 trim0 trim1 trim2 trim3 trim4 trim5_n vref ibaref_core
 
-* TRIM BUS
-* Unpowered driver: every input low through 1 kOhm, which is code 32
-Rbit0 trim0 0 1k
-Rbit1 trim1 0 1k
-Rbit2 trim2 0 1k
-Rbit3 trim3 0 1k
-Rbit4 trim4 0 1k
-Rbit5n trim5_n 0 1k
-
-* NEXT STAGE
+* TRIM BUS AND NEXT STAGE
+.include benches/trim_code32.spice
 XCnext vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control
 set num_threads=1
 save vref i(vdda)
 tran 2u 6m uic
-
-* The .op of this self-biased core lands on its zero-current or high-current state, so the
-* current is taken late in a transient.
-meas tran idda avg i(vdda) from=5m to=6m
-meas tran vref_end avg v(vref) from=5m to=6m
-let core_current = -1e9 * idda
-let vref_mv = 1000 * vref_end
-echo "core_current_na = $&core_current"
-echo "vref_mv = $&vref_mv"
 .endc
+.include benches/measure/core_current.ctl
 .end

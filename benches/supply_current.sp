@@ -7,17 +7,11 @@
 .include benches/loads.spice
 .include benches/trim_drive.spice
 
+* VDDA feeds the core alone.
 .control
 set num_threads=1
 save vref i(vdda)
 tran 2u 6m uic
-
-* Late in the run the core has settled; VDDA feeds the core alone.
-meas tran idda avg i(vdda) from=5m to=6m
-meas tran vref_end avg v(vref) from=5m to=6m
-let core_current = -1e9 * idda
-let vref_mv = 1000 * vref_end
-echo "core_current_na = $&core_current"
-echo "vref_mv = $&vref_mv"
 .endc
+.include benches/measure/core_current.ctl
 .end

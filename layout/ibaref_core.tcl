@@ -1,16 +1,16 @@
 # SIZES
-# Finger width and length in um. The mirror devices (MP4, MP5, MP6_*, MS) are four fingers,
-# M1 and M3 four fingers, every other device one finger, so W = 4 x finger for those two rows.
+# Finger width and length in um. The mirror devices (MP4, MP5, MP6_*, MS), M1, M3 and the kick
+# capacitor MC are four fingers each, so W = 4 x finger for them; every other device is one finger.
 array set size {
     mirror   {pfet_01v8 4 8}
-    kick     {pfet_01v8 0.42 4}
+    kick     {pfet_01v8 0.42 8}
     invp     {pfet_01v8 0.42 8}
     nvpair   {nfet_01v8 12 8}
     genhv    {nfet_g5v0d10v5 4 16}
     loadhv   {nfet_g5v0d10v5 12 20}
     unit     {nfet_01v8 0.5 20}
     bleed    {nfet_01v8 2 0.5}
-    kickcap  {nfet_01v8 4 4}
+    kickcap  {nfet_01v8 4 12}
     switch   {nfet_01v8 1 0.5}
     invn     {nfet_01v8 0.42 1}
     pulldown {nfet_01v8 0.42 8}
@@ -353,7 +353,7 @@ set spec(N2) {
     {switch 1 {SEG4 VREF} TRIM4 0.8}
     {switch 1 {SEG5 VREF} T5 0.8}
     {bleed 1 {KICK VSS} VSS 0.8}
-    {kickcap 1 {VSS VSS} KICK 0.8}
+    {kickcap 4 {VSS VSS VSS VSS VSS} {KICK KICK KICK KICK} 0.8}
 }
 
 # DRAW

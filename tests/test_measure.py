@@ -152,3 +152,23 @@ def test_count_too_short_fails(tmp_path):
     figures, clean = run_case("count", tmp_path, edit=lambda text: text.replace("tran 1u 13.9m", "tran 1u 8m"))
     assert not clean
     assert "count_error_uv" not in figures
+
+
+# CORE CURRENT
+@pytest.mark.parametrize("late_na", [45, 90])
+def test_core_current_reads_the_last_millisecond(tmp_path, late_na):
+    figures, clean = run_case("core_current", tmp_path, {"late_na": late_na})
+    assert clean
+    assert figures["core_current_na"] == pytest.approx(late_na, rel=0.01)
+    assert figures["vref_mv"] == pytest.approx(224.0, rel=1e-3)
+
+
+def test_core_current_sign_follows_the_load(tmp_path):
+    figures, clean = run_case("core_current", tmp_path, edit=lambda text: text.replace("Iload vdda 0", "Iload 0 vdda"))
+    assert clean
+    assert figures["core_current_na"] == pytest.approx(-45, rel=0.01)
+
+
+def test_core_current_short_run_fails(tmp_path):
+    figures, clean = run_case("core_current", tmp_path, edit=lambda text: text.replace("tran 2u 6m", "tran 2u 4m"))
+    assert not clean or "core_current_na" not in figures

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -300 60 0 0 {name=p4 lab=NG}
 C {devices/iopin.sym} -300 80 0 0 {name=p5 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MK
 W=0.42
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDDA}
 T {MK, MKX: kick NG and X while KICK is low.
-W=0.42 L=4 bounds the kick well above the
-branch current at ss, 0 C without pushing the
-loop past its upper root} -140 -340 0 0 0.2 0.2 {}
+W=0.42 L=8 starts the loop at ss, 0 C; at
+L=4 the kick latched the drawn core in the
+upper root at ff, 70 C, 1.8 V} -140 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MKX
 W=0.42
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,9 +92,9 @@ T {ML: off device. Its leakage holds KICK low
 against the leakage of MS while the loop is
 off, and is all that flows once KICK is high} -140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC
-W=4
-L=4
-nf=1
+W=16
+L=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,5 +109,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {MC: MOS capacitor, about 130 fF, keeps KICK
-low while VDDA ramps in 10 us} 360 50 0 0 0.2 0.2 {}
+T {MC: MOS capacitor, 192 um2. Below its threshold
+it is in depletion, so it takes this area to hold
+KICK under 0.2 V against the gates of MK, MKX
+and the drain of MS while VDDA ramps in 10 us} 360 50 0 0 0.2 0.2 {}
