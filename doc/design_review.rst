@@ -66,8 +66,11 @@ case, its severity, the fix, and the test or run that covers it now.
      - medium
      - VREF at most 6 pF with the comparator off, generator nodes at most 2 pF, kick of at least ten
        times the ss, 0 C branch current, and a budget of 1.2 ms.
-     - settle_fast_ramp at ss_cold, with the 2 pF next stage, the comparator input and wire loads on VREF
-       (0.80 ms on the schematic).
+     - settle_fast_ramp at ss_cold on the extracted core, with the 2 pF next stage and the comparator
+       input on VREF. The first drawn core missed it (3.13 ms): its kick node sat at the threshold of
+       the NMOS capacitor that held it. The larger capacitor and longer kick devices give 1.54 ms there
+       (design note on the extracted core's slow start); the loop's relaxation after the kick, not the
+       node capacitances, sets that time.
    * - S1
      - At ss, 0 C, 1.4 V a core that never starts sits near 30 mV and moves by microvolts, so a band
        around the run's own final value is met at once and both start-up rows pass.
@@ -84,9 +87,10 @@ case, its severity, the fix, and the test or run that covers it now.
      - Layout wiring on VREF moves settling, TC and line sensitivity while the rows are judged on the schematic.
      - high
      - Once the core is drawn, the five rows bound to the extracted core run on its extracted netlist.
-     - Open. The core is drawn, and one whole run with every row on its extracted netlist (capacitance
-       only) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold, so CI still judges the
-       schematic (pending, layout_core, and the design note on the extracted core's slow start).
+     - The core is drawn, and every row of the sign-off simulates its extracted netlist (capacitance
+       only), with the comparator as a schematic. The first whole run on it missed the settling, 10 ms
+       ramp and VDDD-off rows at ss_cold; the start-up was resized and those rows are met (design note on
+       the extracted core's slow start). The trimmed TC stays unmet with its extracted figure (pending).
    * - S3
      - The search ends at code 63 with FAIL asserted and VREF 0.8% low, so vref_trimmed passes on a
        part that the tester must reject.

@@ -67,9 +67,10 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-T {MS: full mirror unit, so KICK
-charges in tens of us once
-the loop conducts} 460 -260 0 0 0.2 0.2 {}
+T {MS: one mirror unit. Once the loop
+conducts it lifts KICK past the kick
+devices' threshold in about 0.5 ms
+at ss, 0 C} 460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=ML
 W=2
 L=0.5

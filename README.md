@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script and passes DRC, LVS and its core-current row in its own sign-off. Its extracted netlist starts too slowly at ss, 0 C, so the rows are still judged on the schematic in CI, and that miss, the trimmed TC, the model, the logic's bench, reset test and flow, and the datasheet are open in `signoff/pending`.
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The trimmed TC, the model, the logic's bench, reset test and flow, and the datasheet are open in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,29 +20,29 @@ The whole circuit runs as transistors at every corner and on mismatch samples, w
 
 ## Results
 
-Figures are from two whole `signoff run signoff/ibaref.toml` runs on clean clones inside `.ci/run`: the schematic column from commit bb02c78 (schematic netlists, core without wire-load estimates), and the extracted column from commit 9495376, where ibaref_core was its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run, and CI judges the schematic column.
+Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit 67df4ac, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
 
-| Row | Limit | Schematic | Extracted core |
-|---|---|---|---|
-| VREF error after the FSM's trim search, typical corner (trim_loop_typical) | at most 2% | 0.002% | 0.13% |
-| VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.30% (ff_hot) | 0.30% (ff_hot) |
-| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.69% | 0.48% |
-| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **201.2 ppm/C, missed** (2 of 30 runs above) | **229.9 ppm/C, missed** (3 of 30 runs above) |
-| Box TC after trim, stretch goal | at most 80 ppm/C | missed (printed only) | missed (printed only) |
-| Line sensitivity, 1.4 to 1.8 V, 27 C | at most 4 %/V | 1.69 %/V (ss_cold) | 0.99 %/V (ss_cold) |
-| Core supply current, comparator off, tt | at most 100 nA | 47.1 nA | 45.6 nA |
-| Settling after a 10 us supply ramp | at most 2 ms | 0.81 ms (ss_cold) | **3.13 ms, missed** (ss_cold) |
-| Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0.11 ms (ss_cold) | **no value** (ss_cold, ends 8.6% short) |
-| Smallest trim step | positive | 0.120% (ss_cold) | 0.079% (ss_cold) |
-| Largest trim step | at most 1.0% | 0.773% (ff_hot, code 0 to 1) | 0.770% (ff_hot) |
-| Comparator offset, sigma of 30 samples (comparator schematic in both) | at most 0.5 mV | 0.298 mV | 0.298 mV |
-| Model agreement, FSM bench, reset test and flow | see `signoff/pending` | not built yet | not built yet |
+| Row | Limit | Extracted core |
+|---|---|---|
+| VREF error after the FSM's trim search, typical corner (trim_loop_typical) | at most 2% | 0.13% |
+| VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.30% (ff_hot) |
+| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.62% |
+| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **205.8 ppm/C, missed** (1 of 30 runs above; 165.2 to 205.8) |
+| Box TC after trim, stretch goal | at most 80 ppm/C | missed (printed only) |
+| Line sensitivity, 1.4 to 1.8 V, 27 C | at most 4 %/V | 0.99 %/V (ss_cold) |
+| Core supply current, comparator off, tt | at most 100 nA | 45.6 nA |
+| Settling after a 10 us supply ramp | at most 2 ms | 1.54 ms (ss_cold), 0.19 ms (tt), 0.044 ms (ff_hot) |
+| Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0 ms at every corner |
+| Smallest trim step | positive | 0.079% (ss_cold) |
+| Largest trim step | at most 1.0% | 0.770% (ff_hot) |
+| Comparator offset, sigma of 30 samples (comparator schematic) | at most 0.5 mV | 0.298 mV |
+| Model agreement, FSM bench, reset test and flow | see `signoff/pending` | not built yet |
 
-The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts).
+The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts). On the schematic the worst of the same 30 runs was 201.1 ppm/C (commit bb02c78).
 
-On the extracted core, the runs from a discharged core at ss_cold creep up to the forced-start value long after the kick ends, which misses the settling row, leaves the 10 ms ramp run 8.6% short and puts VREF with VDDD off 1.46% from its code-32 value. At tt and ff_hot these rows are met on the extracted core. The cause (the extracted wiring on X and PB, or the drawn devices' finger widths) is still to be found (design note on the extracted core's slow start).
+The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the schematic: DONE high and FAIL low after the search, both start-up runs ending within 0.01% of the bench-started reference and at 95% to 104% of the nominal, VREF with VDDD unpowered within 0.03% of its code-32 value, and no wrong comparator decision at the widest input of the search (31 mV) or at half the smallest step (0.13 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 94.2% to 104.8% of the nominal. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once on the schematic outside CI, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.085 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
 The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (see `doc/notes/core-vref-level.md`).
 
@@ -52,7 +52,7 @@ The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with th
 
 The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device generators, with every device size in one table at the top of the script, and `make layout` writes `build/layout/ibaref_core.gds`. It is 142.3 um by 140.0 um (19,989 um2). The PMOS mirror (MP4, MP5 and the eight MP6 copies) is one array with MP4 and MP5 cross-coupled about its centre and dummies at both ends of every row. M1 and M3 are interdigitated ABBA, M2 and M8 sit side by side in one thick-oxide region, and the 97 load units are one point-symmetric array of 3 by 35 slots with dummy units at its edges, so every segment's centroid falls on the base's. An n-tap ring, a p-tap ring and tap rows inside the arrays tie the wells and substrate inside the cell.
 
-`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (227 devices, 9 ports), and the core current at tt from its extracted netlist (45.6 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from that configuration's run inside `.ci/run` on commit 507c8c1 (extracted). The wiring that `signoff extract` gives on the same GDS is 2.2 pF in all, of which 0.77 pF is on X, 0.27 pF on PB and 0.10 pF on VREF. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
+`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (227 devices, 9 ports), and the core current at tt from its extracted netlist (45.6 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from that configuration's run inside `.ci/run` on commit 67df4ac (extracted). The wiring in the extracted netlist of that run is 2.2 pF in all, of which 0.77 pF is on X, 0.27 pF on PB and 0.10 pF on VREF. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
 
 ## Getting started
 
@@ -63,7 +63,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 11 minutes 3 seconds of wall time on 8 cores (commit 507c8c1), of which the specification rows of `signoff/ibaref.toml` take about 10 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref with every failing row in `signoff/pending`, SIGNOFF PASS on ibaref_core, all three planted faults caught, and 38 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 13 minutes 36 seconds of wall time on 8 cores (commit 67df4ac), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (21 of 32 rows met, every failing row in `signoff/pending`), SIGNOFF PASS on ibaref_core, all three planted faults caught, and 42 project tests passed.
 
 `make netlists` renews the committed netlists in `spice/` from the schematics. Sign-off simulates `spice/` and checks that it equals a fresh netlist of the schematics.
 
@@ -71,7 +71,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 
 `signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner.
 
-`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's schematic until its extracted netlist meets the start-up rows at ss_cold.
+`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic.
 
 While designing, one bench at one corner is run with `signoff sim signoff/ibaref.toml BENCH --corner tt`.
 

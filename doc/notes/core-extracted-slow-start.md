@@ -25,7 +25,7 @@ The extracted wiring on X and PB (766 fF and 268 fF) did not need to change for 
 
 ## Fix
 
-- MC is four fingers of W=4 L=12 (192 um², in the last device row of the layout, same area as before). KICK now stays at 0.13 to 0.16 V during the ramp on the extracted core.
+- MC is four fingers of W=4 L=12 (192 um²), in the last device row of the layout; the cell's outline did not change. KICK now stays at 0.13 to 0.16 V during the ramp on the extracted core.
 - With KICK that low, MK and MKX at W=0.42 L=4 run in strong inversion and latched the extracted core in its high-current state at ff_hot (VREF 586 mV, 261% of nominal, in the reference run too). They are now L=8. Runs of the settle deck on the extracted core at ff_hot with the kick devices at L=4, 8 and 16: only L=4 latched. At ss_cold L=8 settles in 1.53 ms and L=16 in 1.78 ms.
 - The remaining time at ss_cold is the loop relaxing after the kick has pushed it past its operating point (VREF about 16% high while the kick is on, then a time constant of about 0.5 ms). Turning the kick off sooner did not shorten it: runs with a 300 fF or 400 fF linear capacitor in place of MC, with a second MS unit, or with MKX removed or at L=16 all entered the 1% band between 1.47 and 1.56 ms.
 
@@ -39,4 +39,4 @@ Results on the extracted core, `signoff sim` of each bench at every corner (work
 | vddd_off_code32 | 0.00004% | 0.067% | 0% |
 | vddd_late_settle | 0.021 ms | 0.21 ms | 0.012 ms |
 
-On the 10 mismatch samples of the settle bench the extracted core settles in 1.45 to 1.63 ms at ss_cold and ends at 103.7% to 104.8% of nominal at ff_hot, with no sample in the high-current state. The figures of the whole sign-off run are in the README.
+On the 10 mismatch samples of the settle bench the extracted core settles in 1.45 to 1.63 ms at ss_cold and ends at 103.7% to 104.8% of nominal at ff_hot, with no sample in the high-current state. The whole sign-off run inside `.ci/run` on commit 67df4ac, which carries the fix, gave the same figures for these rows; its other figures are in the README.
