@@ -39,4 +39,4 @@ Results on the extracted core, `signoff sim` of each bench at every corner (work
 | vddd_off_code32 | 0.00004% | 0.067% | 0% |
 | vddd_late_settle | 0.021 ms | 0.21 ms | 0.012 ms |
 
-On the 10 mismatch samples of the settle bench the extracted core settles in 1.45 to 1.63 ms at ss_cold and ends at 103.7% to 104.8% of nominal at ff_hot, with no sample in the high-current state. The whole sign-off run inside `.ci/run` on commit 67df4ac, which carries the fix, gave the same figures for these rows; its other figures are in the README.
+On the 10 mismatch samples of the settle bench the extracted core settles in 1.45 to 1.63 ms at ss_cold and ends at 103.7% to 104.8% of nominal at ff_hot, with no sample in the high-current state. The whole sign-off run inside `.ci/run` on commit 67df4ac, which carries the fix, gave the same worst-case figures for these rows; its other figures are in the README.
