@@ -344,3 +344,21 @@ def test_model_stops_on_a_bad_parameter_file(model_vvp, params, corner, message)
     code, output = run_vvp(model_vvp, f"+ibaref_params={CASES / params}", f"+corner={corner}", "+temp_c=27", "+vdda=1.5")
     assert code != 0
     assert message in output
+
+
+# COMMANDS
+def test_commands_fail_outside_a_bench(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert fit.main(["--out", str(tmp_path / "params.txt")]) == 1
+    assert not (tmp_path / "params.txt").exists()
+    assert check.main() == 1
+
+
+def test_simulation_error_fails_the_run(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.5\n")
+    corner = fit.Corner("tt", "tt", 1.5, 27.0, 1.8, header, tmp_path / "no_such_netlist.spice", tmp_path)
+    run = fit.Run("supply_v1p5", 27.0, [(0, 0), (fit.RAMP, 1.5)], [(32, 1e-4)], 1e-4)
+    with pytest.raises(FitError, match="supply_v1p5"):
+        fit.simulate_all([run], corner, tmp_path / "runs", 1)

@@ -43,8 +43,12 @@ def check_run(corner):
 # MODEL RUNS
 def build_model(folder):
     target = Path(folder) / "ibaref_model_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(MODEL), str(TESTBENCH)],
-                          capture_output=True, text=True)
+    target.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(MODEL), str(TESTBENCH)],
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise FitError(f"iverilog did not start: {error}") from None
     if done.returncode != 0 or not target.is_file():
         raise FitError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
     return target
@@ -53,7 +57,10 @@ def build_model(folder):
 def run_model(vvp, params_path, corner, extra):
     arguments = ["vvp", "-n", str(vvp), f"+ibaref_params={params_path}",
                  f"+corner={fit.CORNERS.index(corner.process)}", f"+temp_c={corner.temp:.9g}", *extra]
-    done = subprocess.run(arguments, capture_output=True, text=True, cwd=Path(vvp).parent)
+    try:
+        done = subprocess.run(arguments, capture_output=True, text=True, cwd=Path(vvp).parent)
+    except OSError as error:
+        raise FitError(f"vvp did not start: {error}") from None
     output = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"FATAL|ERROR|\$fatal", output):
         raise FitError(f"the model run failed: {output.strip()[-400:]}")

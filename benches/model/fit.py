@@ -226,9 +226,12 @@ def simulate(run, corner, folder):
     deck.write_text(deck_text(run, corner))
     log = folder / f"{run.name}.log"
     (folder / f"{run.name}.data").unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise FitError(f"ngspice did not start for run {run.name}: {error}") from None
     check_log(log.read_text(errors="replace"), run, done.returncode)
     return read_waveform(folder / f"{run.name}.data", run.stop)
 
