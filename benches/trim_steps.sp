@@ -3,7 +3,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
-.param t_count = 3m dwell = 0.5m
+.param t_count = 3m dwell = 3m
 .include benches/supplies.spice
 .include benches/loads.spice
 .include benches/trim_count.spice
@@ -12,7 +12,7 @@
 .control
 set num_threads=1
 save vref t_count_node dwell_node
-tran 2u 35.1m uic
+tran 10u 195.1m 0 50u uic
 .endc
 .include benches/measure/count.ctl
 .include benches/measure/steps.ctl
