@@ -12,7 +12,8 @@ DATASHEET_TEMPERATURES := 0,10,20,27,30,40,50,60,70
 .PHONY: datasheet datasheet-runs datasheet-tc datasheet-tc-mismatch datasheet-spread \
 	datasheet-current datasheet-steps datasheet-plots
 
-datasheet: datasheet-runs datasheet-plots
+datasheet: datasheet-runs
+	$(MAKE) datasheet-plots
 
 datasheet-runs: datasheet-tc datasheet-tc-mismatch datasheet-spread datasheet-current datasheet-steps
 
@@ -47,12 +48,15 @@ datasheet-tc-mismatch:
 
 # UNTRIMMED SPREAD
 # VREF at code 32 at the trim conditions (VDDA 1.5 V, 27 C): each corner's process without
-# mismatch, then 30 mismatch samples at tt.
+# mismatch, then 30 mismatch samples at tt. The samples belong to no row, so their runs are
+# checked in signoff's summary line.
 datasheet-spread:
 	$(call datasheet_recorded,spread,supply_current --corner $(DATASHEET_CORNERS) --samples 0 --at vdd=1.5 --at temp=27,core_current)
 	$(call datasheet_printed,spread,supply_current,vref_mv,3)
 	$(call datasheet_recorded,spread_mismatch,supply_current --corner tt --samples 30 --at vdd=1.5 --at temp=27,core_current)
 	$(call datasheet_printed,spread_mismatch,supply_current,vref_mv,31)
+	grep -q '^supply_current tt .* mismatch: ' $(DATASHEET_DIR)/spread_mismatch.log
+	! grep -q ' runs failed: ' $(DATASHEET_DIR)/spread_mismatch.log
 
 # CORE CURRENT
 # Each corner at its own supply over the temperature range.
@@ -73,4 +77,5 @@ datasheet-steps:
 # PLOTS
 # Reads the logs above and writes the committed PNGs.
 datasheet-plots:
-	python3 doc/plots/datasheet_plots.py --runs $(DATASHEET_DIR) --out doc/img
+	set -o pipefail; python3 doc/plots/datasheet_plots.py --runs $(DATASHEET_DIR) --out doc/img \
+	    | tee $(DATASHEET_DIR)/summary.txt

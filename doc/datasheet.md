@@ -1,0 +1,211 @@
+# IBAREF datasheet
+
+IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current, set by a self-biased generator built from the same two device types. A 6-bit code adds binary-weighted segments (1, 2, 4, 8, 16 and 32 units) to a base of 34 units in the load, so no load branch is ever switched off. The declared nominal VREF is 224.19 mV at code 32, tt, VDDA 1.5 V and 27 C.
+
+At production test a successive-approximation controller (ibaref_trim_fsm, RTL) finds the code against a target that the tester forces, with a comparator that is powered only during trim. The code leaves the controller on pins for the chip's fuses.
+
+The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator and the trim-bus buffers are schematics.
+
+## Block diagram
+
+```
+ VDDA ──┬──────────────┬─────────────────┬─────────────────────────┐
+        │              │                 │                         │
+  ibaref_startup ─kick─> ibaref_generator ─PB, NM─> ibaref_load ─── VREF ──> user (gate load)
+                                                     ^ TRIM0..4, TRIM5_N   │
+  ──────────── ibaref_core (VDDA) ───────────────────┼─────────────────────┤
+                                                     │ sky130_fd_sc_hd     v
+ VDDD ── ibaref_trim_fsm (RTL) ── code, cmp_en, cmp_clk ──> buffers ──> ibaref_comparator <── VTARGET (tester)
+            ^ CLK 1 kHz, RST_N, START        <──────── decision ───────────┘  (preamplifier, StrongARM, SR latch)
+            └──> TRIM[5:0], DONE, FAIL pins (to fuses and tester)
+```
+
+## Pins
+
+The macro (ibaref_top) holds the core, the comparator and the sky130_fd_sc_hd__buf_1 cells that drive the trim bus and the comparator on VDDD.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA | supply | | Analog supply of the core |
+| VDDD | supply | | Supply of the comparator and the trim-bus buffers |
+| VSS | supply | | Ground |
+| VREF | out | VDDA | Reference output, unbuffered, for gate loads only |
+| VTARGET | in | | Trim target, forced by the tester during trim |
+| TRIM0..TRIM4 | in | VDDD | Code bits 0 to 4 |
+| TRIM5_N | in | VDDD | Code bit 5, inverted |
+| CMP_EN | in | VDDD | Powers the comparator |
+| CMP_CLK | in | VDDD | Comparator strobe, decision on the rising edge |
+| CMP_OUT | out | VDDD | High when VREF is above VTARGET |
+
+Every trim input has a weak pull-down on VDDA, and bit 5 is inverted inside the core, so a low or unpowered bus means code 32.
+
+The trim controller runs on VDDD among the chip's logic and is connected as follows.
+
+| Port | Direction | Connects to |
+|---|---|---|
+| clk | in | Tester clock, 1 kHz |
+| rst_n | in | Tester or chip reset, active low |
+| start | in | Tester, a rising edge starts the search |
+| cmp_out | in | CMP_OUT |
+| code[4:0] | out | TRIM0..TRIM4, and the fuses |
+| code[5] | out | Fuses (true bit 5) |
+| code5_n | out | TRIM5_N |
+| cmp_en | out | CMP_EN |
+| cmp_clk | out | CMP_CLK |
+| done | out | Tester, high when the search has ended |
+| fail | out | Tester, high when no code fits |
+
+The controller holds the code only while VDDD is up and rst_n is high. After reset it drives code 32. Reading the fuses back onto the trim bus at power-up is not part of the macro, so until the chip's own logic does it, VREF is the untrimmed code-32 value given below.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 1.4 | 1.5 | 1.8 | V |
+| VDDD | 1.6 | 1.8 | 1.95 | V |
+| Ambient temperature | 0 | 27 | 70 | C |
+| Trim clock (clk) | | 1 | | kHz |
+| Capacitance on VREF, next stage | | 2 | | pF |
+
+VREF has no buffer. It must see gate loads only, because any DC current drawn from it moves VREF. Every figure below was taken with a 2 pF MIM capacitor as the next stage, and no run covers a larger load. The benches force VTARGET through 10 kOhm and 10 pF, which stands for the tester's source.
+
+The figures are given at these corners.
+
+| Corner | Process | VDDA | Temperature | VDDD |
+|---|---|---|---|---|
+| tt | tt | 1.5 V | 27 C | 1.8 V |
+| ss_cold | ss, resistors and capacitors high | 1.4 V | 0 C | 1.6 V |
+| ff_hot | ff, resistors and capacitors low | 1.8 V | 70 C | 1.95 V |
+
+## Where the figures come from
+
+Every figure names one of these runs.
+
+| Run | What was run | Netlist |
+|---|---|---|
+| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 67df4ac, 2026-12-24 | Extracted core (capacitance only), comparator schematic |
+| Datasheet | `make datasheet` (below) on commit 0271aa5, 2026-12-24, whose circuit is that of 67df4ac | Extracted core (capacitance only), comparator schematic |
+
+None of the figures comes from the real-number model.
+
+## Electrical characteristics
+
+Minimum, typical and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked "1.5 V, 27 C" run every corner's process at the trim conditions.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
+|---|---|---|---|---|---|---|---|
+| VREF after trim | FSM search, 1.5 V, 27 C | 223.52 (ff) | 223.90 | 223.90 | mV | | CI |
+| VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
+| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.04 | | 0.62 | % | at most 2 | CI |
+| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 165.2 | | **205.8** | ppm/C | at most 200 | CI |
+| Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.0 | 174.0 | 324.9 (ss) | ppm/C | tt only | Datasheet |
+| Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
+| Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.6 | 78.1 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
+| Core current, comparator off | 0 to 70 C, corner's VDDA | 4.66 (ss, 0 C) | 8.54 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
+| Settling after a 10 us VDDA ramp | to within 1% of final | 0.044 (ff) | 0.19 | 1.54 (ss) | ms | at most 2 | CI |
+| Start-up on a 10 ms VDDA ramp | time after the ramp's end | 0 | 0 | 0 | ms | at most 2 | CI |
+| Settling after VDDD rises 3 ms late | to within 1% of the code-32 value | 0.012 (ff) | 0.021 | 0.21 (ss) | ms | | CI |
+| VREF with VDDD off | against the code-32 value | 0 (ff) | 0.00004 | 0.067 (ss) | % | | CI |
+| Smallest trim step | of 63, against VREF at the lower code | 0.079 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
+| Largest trim step | of 63, code 0 to 1 at every corner | 0.460 (ss) | 0.530 | 0.770 (ff) | % | at most 1.0 | CI |
+| Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
+| VREF excursion at a strobe | largest of the search, 1.5 V, 27 C | 0.036 (ss) | 0.054 | 0.080 (ff) | mV | | CI |
+
+The specification bounds the core current at tt, 1.5 V and 27 C alone. The current rises about 34 times from 0 to 70 C at tt, and the core draws more than 100 nA above about 32 C at ff_hot, 43 C at tt and 55 C at ss_cold (Figure 3).
+
+## Untrimmed VREF
+
+VREF at code 32 before trim, from the supply_current bench late in a 6 ms transient from a discharged core.
+
+| Corner | At 1.5 V and 27 C | At the corner's own VDDA and temperature | Run |
+|---|---|---|---|
+| tt | 223.90 mV | 223.90 mV | Datasheet |
+| ss_cold | 216.42 mV | 212.21 mV | Datasheet |
+| ff_hot | 231.40 mV | 233.40 mV | Datasheet |
+| tt, 30 mismatch samples | 222.94 to 225.06 mV, mean 224.01 mV, sigma 0.55 mV | | Datasheet |
+
+Against the declared nominal (224.19 mV), the untrimmed spread at the trim conditions runs from -3.5% (ss) to +3.2% (ff), and the mismatch adds a sigma of 0.25%.
+
+The trim range at the trim conditions, from the code sweep that the tc_trim bench runs before its search (Datasheet run), covers the nominal at every corner.
+
+| Corner | VREF at code 0 | Code 32 | Code 63 | Code found |
+|---|---|---|---|---|
+| tt | 200.18 mV | 223.90 mV | 237.27 mV | 32 |
+| ss_cold | 193.12 mV | 216.45 mV | 229.62 mV | 48 |
+| ff_hot | 207.09 mV | 231.40 mV | 245.04 mV | 19 |
+
+At ss_cold's own conditions (0 C, 1.4 V) VREF at code 63 is only 223.42 mV (trim_steps, CI), below the nominal, so a part trimmed cold would fail. The trim must be run at 27 C.
+
+## Trimmed TC at each corner
+
+Each part is trimmed at 1.5 V and 27 C (the tc_trim bench searches with the FSM's rule over a code sweep with the comparator off), and VREF is then swept from 0 to 70 C in steps of 5 C at the given VDDA. The box TC is (VREF max - VREF min) / (VREF mean x 70 C).
+
+| Corner | VDDA | No mismatch | 10 mismatch samples | Samples above 200 ppm/C | Run |
+|---|---|---|---|---|---|
+| tt | 1.4 V | 180.3 | 172.4 to 205.8 | 1 | Datasheet, CI |
+| tt | 1.5 V | 174.0 | 171.9 to 198.4 | 0 | Datasheet, CI |
+| tt | 1.8 V | 165.4 | 165.2 to 179.6 | 0 | Datasheet, CI |
+| ss_cold | 1.4 V | 324.9 | 291.2 to 350.3 | 10 | Datasheet |
+| ss_cold | 1.5 V | 317.9 | 284.1 to 344.0 | 10 | Datasheet |
+| ss_cold | 1.8 V | 295.1 | 261.4 to 321.3 | 10 | Datasheet |
+| ff_hot | 1.4 V | 206.5 | 192.4 to 222.8 | 7 | Datasheet |
+| ff_hot | 1.5 V | 207.1 | 192.0 to 223.0 | 7 | Datasheet |
+| ff_hot | 1.8 V | 208.0 | 192.1 to 222.2 | 7 | Datasheet |
+
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI, commit 67df4ac). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bound, all 30 ss_cold runs and 21 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 350.3 ppm/C (ss_cold, 1.4 V, sample 2).
+
+The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt).
+
+## Trim procedure
+
+- Hold the part at 27 C with VDDA at 1.5 V and VDDD powered, and force VTARGET to 224.19 mV through the tester's source.
+- Release RST_N, run CLK at 1 kHz, and raise START across one rising edge of CLK.
+- The controller waits 4 cycles for the core and comparator to settle, then decides one bit each cycle from the MSB. A trial code is applied on a rising edge and the comparator is strobed on the falling edge. A bit is kept while VREF is below VTARGET, so the search ends at the highest code whose VREF is below the target, and the trimmed VREF lies up to one step under it. DONE rises 11 or 12 cycles after START.
+- Wait at least 2.5 ms after DONE before VREF is measured, because the comparator's input charge leaves VREF when CMP_EN falls.
+- Read the code from TRIM[5:0] and blow it into the fuses.
+
+The final code is applied and CMP_EN falls on the clock edge that raises DONE. The comparator's input charge then pulls VREF down by 37 to 61 mV within nanoseconds, and VREF, a high-impedance node, recovers on the core's own time constant. It is back within 1 mV about 25 us later at tt, within 0.02 mV 0.3 ms after DONE and within 0.002 mV 1 ms after it at every corner. The trim_loop bench, whose trimmed figures are given above, reads VREF at least 2.5 ms after DONE. These recovery figures are a one-off waveform reading outside the make targets. The trim_loop decks that `signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27` wrote on commit 0271aa5 (2026-12-24, extracted core, comparator schematic) were run again by hand with VREF measured after DONE, and gave the same codes and errors as CI.
+
+FAIL is asserted in two cases:
+
+- The search ends at code 63 with VREF still below VTARGET, so the part's range is too low.
+- The search ends at code 0 and one more strobe finds VREF(0) above VTARGET, so the range is too high.
+
+A part with FAIL asserted is not trimmed and must be rejected, after the tester has checked that VDDA, the temperature and VTARGET were right. A rising edge of START starts a new search from code 32, but no run covers a repeated search. The CI runs ended with DONE high and FAIL low at every corner and on every mismatch sample.
+
+## Layout
+
+![Drawn core](img/ibaref_core.png)
+
+The core is one cell of 142.3 um by 140.0 um (19,989 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (CI, commit 67df4ac). The comparator is not drawn yet, so the area of the whole macro is not known.
+
+## Plots
+
+![Trimmed VREF against temperature](img/datasheet_trimmed_vref.png)
+
+Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed at 1.5 V and 27 C, no mismatch. Extracted core, tc_trim bench, Datasheet run (`make datasheet-tc`, commit 0271aa5, 2026-12-24).
+
+![VREF against code](img/datasheet_vref_code.png)
+
+Figure 2. VREF at each of the 64 codes at each corner's own VDDA and temperature. Extracted core, trim_steps bench, Datasheet run (`make datasheet-steps`, commit 0271aa5, 2026-12-24).
+
+![Core current against temperature](img/datasheet_core_current.png)
+
+Figure 3. Core current with the comparator off, at each corner's process and VDDA, from 0 to 70 C. Extracted core, supply_current bench, Datasheet run (`make datasheet-current`, commit 0271aa5, 2026-12-24).
+
+The plots are written by `make datasheet-plots` (`doc/plots/datasheet_plots.py`) from the logs of the runs below.
+
+## Datasheet runs
+
+The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datasheet/`. Each runs `signoff sim signoff/ibaref.toml` with the options below. A row that misses its limit is recorded in the target's log, and the target fails only when a run fails or prints no figure. The wall times are those of the runs on commit 0271aa5 with three cores.
+
+| Target | Benches and options | Runs | Wall time |
+|---|---|---|---|
+| datasheet-tc | tc_trim, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.4,1.5,1.8` | 9 | 7 min 21 s |
+| datasheet-tc-mismatch | tc_trim, `--corner ss_cold,ff_hot --samples 10 --at vdd=1.4,1.5,1.8` | 60 | 40 min 58 s |
+| datasheet-spread | supply_current, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27`, then `--corner tt --samples 30` at the same conditions | 34 | 1 min 57 s |
+| datasheet-current | supply_current, `--samples 0 --at temp=0,10,20,27,30,40,50,60,70` at each corner with its own VDDA | 27 | 1 min 44 s |
+| datasheet-steps | trim_steps, `--corner tt,ss_cold,ff_hot --samples 0` | 3 | 1 min 31 s |
+| datasheet-plots | `python3 doc/plots/datasheet_plots.py` | | 2 s |
+
+`make datasheet` runs them all. The mismatch samples use signoff's fixed seeds, the same draws as CI's samples at tt. The datasheet runs repeat CI's figures where they overlap (core current 45.62 nA at tt, and every trim step).
