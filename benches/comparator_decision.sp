@@ -4,8 +4,8 @@
 .include benches/nominal.spice
 
 * The defaults cover the three sign-off corners on the extracted core. The widest |VREF - VTARGET|
-* of the search is 31.56 mV (code 0) and the smallest half trim step 0.0856 mV, both at ss_cold.
-.param large_mv = 31.6 small_mv = 0.085
+* of the search is 31.62 mV (code 0) and the smallest half trim step 0.149 mV, both at ss_cold.
+.param large_mv = 31.7 small_mv = 0.148
 
 * INPUT SEQUENCE
 * One strobe a millisecond, as the FSM gives them. VREF is stepped at the end of each strobe to
