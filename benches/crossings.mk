@@ -12,8 +12,8 @@ FAST_COMPARATOR := --corner ff_hot --at temp=70 --at vddd=1.6
 
 # Decision inputs from trim_steps at the same crossing: VREF at code 0 or 63 against the
 # nominal, whichever is farther, and half the smallest step.
-SLOW_DECISION := --at large_mv=30.35 --at small_mv=0.0928
-FAST_DECISION := --at large_mv=25.63 --at small_mv=0.2266
+SLOW_DECISION := --at large_mv=30.38 --at small_mv=0.1491
+FAST_DECISION := --at large_mv=25.63 --at small_mv=0.2267
 
 .PHONY: crossings crossings-slow crossings-fast
 

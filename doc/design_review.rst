@@ -44,12 +44,18 @@ case, its severity, the fix, and the test or run that covers it now.
      - medium
      - One more strobe at code 0. FAIL is asserted at code 63, or at code 0 with VREF(0) above VTARGET.
      - FSM cosimulation test with targets between VREF(0) and VREF(1), below VREF(0), between VREF(62)
-       and VREF(63) and above VREF(63). The self-checking bench around the model is still to be written.
+       and VREF(63) and above VREF(63). The self-checking fsm_bench around the model runs the same four
+       targets, and offsets of 0.55 of a step at codes 0 and 62; the planted fault that takes FAIL from
+       the trial code is caught by fsm_bench_failures.
    * - R5
      - The model's trim term in Celsius is flat at 0 C, and n and B fitted at 27 C miss the slope at ff, 70 C.
      - medium
      - T in kelvin, n(T) fitted from codes 0, 32 and 63 at 0, 27 and 70 C.
-     - Open until the model is written (pending).
+     - model_agreement on the extracted core at every corner, on all 64 codes at the corner's own
+       temperature and supply (0.17 mV at tt, 0.09 mV at ss_cold and 0.34 mV at ff_hot in the
+       sign-off run of commit 7b497e5), and a test of the model in Icarus that the trim
+       term scales with T in kelvin. The fitted B still moves with temperature (about 31.6 at 0 C to
+       27.2 at 70 C), which sets most of the remaining error.
    * - R6
      - With VDDD off or before RST_N all trim gates are low, so VREF sits at code 0, 14% low.
      - medium
@@ -60,7 +66,10 @@ case, its severity, the fix, and the test or run that covers it now.
      - A model that waits for 1.4 V never becomes ready at ss, and a latched ready survives a brown-out.
      - medium
      - Start and release levels per corner from a slow-ramp and a brown-out run. The delay restarts on every rise.
-     - Open until the model is written (pending).
+     - model_ready_not_early at every corner: the model's ready never stands while the extracted core's
+       VREF is outside 1% of its settled value, over the fit's ramps and brown-outs and a 1 ms ramp with
+       a dip to 0.7 V that the fit does not use. Tests of the model in Icarus cover the restart and the
+       release (design note on the model's start level).
    * - R8
      - At ss, 0 C the branch current is about 3 nA, and hand estimates of settling reach 1.6 ms.
      - medium
@@ -97,9 +106,13 @@ case, its severity, the fix, and the test or run that covers it now.
      - medium
      - trim_loop gives no VREF error unless DONE is high and FAIL low at the end of the search.
      - Rows trim_loop_done and trim_loop_no_fail at every corner. On mismatch samples the missing figure fails vref_trimmed_mismatch.
+       fsm_bench expects FAIL for targets beyond both ends of the range.
    * - S4
      - The model's start-up delay taken from a slow ramp and a shallow brown-out is far shorter than a
        start from 0 V, so a chip sequenced on the model uses VREF too early.
      - medium
      - The delay comes per corner from the settle bench's 10 us ramp from a discharged core, measured from the start level.
-     - Not built yet: the rule is part of the model's pending item.
+     - The fit takes t_delay as the longest of the 10 us ramp from a discharged core, the return from a
+       brown-out and the slow ramp's lag, each over 0, 27 and 70 C, because the return from a brown-out
+       at ss, 0 C (2.55 ms) is slower than the start from 0 V (1.53 ms) (design note on the core's
+       restart after a brown-out). model_ready_not_early holds it.

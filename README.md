@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The trimmed TC, the model, the logic's bench, reset test and flow, and the datasheet are open in `signoff/pending`.
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ The whole circuit runs as transistors at every corner and on mismatch samples, w
 
 ## Results
 
-Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit 67df4ac, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
+Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit 7b497e5, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
 
 | Row | Limit | Extracted core |
 |---|---|---|
@@ -33,18 +33,23 @@ Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on
 | Core supply current, comparator off, tt | at most 100 nA | 45.6 nA |
 | Settling after a 10 us supply ramp | at most 2 ms | 1.54 ms (ss_cold), 0.19 ms (tt), 0.044 ms (ff_hot) |
 | Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0 ms at every corner |
-| Smallest trim step | positive | 0.079% (ss_cold) |
+| Smallest trim step | positive | 0.133% (ss_cold) |
 | Largest trim step | at most 1.0% | 0.770% (ff_hot) |
 | Comparator offset, sigma of 30 samples (comparator schematic) | at most 0.5 mV | 0.298 mV |
-| Model agreement, FSM bench, reset test and flow | see `signoff/pending` | not built yet |
+| Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.34 mV (ff_hot), 0.17 mV (tt), 0.09 mV (ss_cold) |
+| FSM testbench around the model: failures, cases (fsm_bench) | 0 failures, at least 64 cases | 0 failures in 101 cases |
+| FSM reset test in Icarus: unknown outputs, bits checked (fsm_reset) | 0 unknown, at least 1 checked | 0 unknown of 242 |
+| OpenROAD flow on sky130_fd_sc_hd: route violations | 0 | 0 |
+| Setup and hold slack, slow Liberty corner, 5% derate | at least 0 ns | 27.92 ns, 0.77 ns |
+| Setup and hold slack, fast Liberty corner, 5% derate | at least 0 ns | 29.42 ns, 0.24 ns |
 
-The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts). On the schematic the worst of the same 30 runs was 201.1 ppm/C (commit bb02c78).
+The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts). On the schematic the worst of the same 30 runs was 201.1 ppm/C (commit bb02c78). The row binds at tt only; at ss_cold and ff_hot the trimmed TC is higher (datasheet).
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.085 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 0.99 ms at tt, 2.56 ms at ss_cold and 0.42 ms at ff_hot, set at ss_cold by the slower return of the core after a brown-out (design note on the core's restart after a brown-out). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
-The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (see `doc/notes/core-vref-level.md`).
+The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (design note on the VREF level).
 
 ## Layout
 
@@ -52,24 +57,28 @@ The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with th
 
 The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device generators, with every device size in one table at the top of the script, and `make layout` writes `build/layout/ibaref_core.gds`. It is 142.3 um by 140.0 um (19,989 um2). The PMOS mirror (MP4, MP5 and the eight MP6 copies) is one array with MP4 and MP5 cross-coupled about its centre and dummies at both ends of every row. M1 and M3 are interdigitated ABBA, M2 and M8 sit side by side in one thick-oxide region, and the 97 load units are one point-symmetric array of 3 by 35 slots with dummy units at its edges, so every segment's centroid falls on the base's. An n-tap ring, a p-tap ring and tap rows inside the arrays tie the wells and substrate inside the cell.
 
-`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (227 devices, 9 ports), and the core current at tt from its extracted netlist (45.6 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from that configuration's run inside `.ci/run` on commit 67df4ac (extracted). The wiring in the extracted netlist of that run is 2.2 pF in all, of which 0.77 pF is on X, 0.27 pF on PB and 0.10 pF on VREF. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
+`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (227 devices, 9 ports), and the core current at tt from its extracted netlist (45.6 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from that configuration's run inside `.ci/run` on commit 7b497e5 (extracted). The wiring in the extracted netlist of that run is 2.2 pF in all, of which 0.77 pF is on X, 0.27 pF on PB and 0.10 pF on VREF. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
 
 ## Getting started
 
-The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Yosys with read_slang, Python 3 with pytest, and the project's sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up and checking on a fresh machine:
+The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts, Python 3 with pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up and checking on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 13 minutes 36 seconds of wall time on 8 cores (commit 67df4ac), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (21 of 32 rows met, every failing row in `signoff/pending`), SIGNOFF PASS on ibaref_core, all three planted faults caught, and 42 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 15 minutes 25 seconds of wall time on 8 cores (commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 13 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
+
+The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs.
 
 `make netlists` renews the committed netlists in `spice/` from the schematics. Sign-off simulates `spice/` and checks that it equals a fresh netlist of the schematics.
 
 ## Sign-off
 
-`signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner.
+`signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner. A model row holds the model's ready low while the core's VREF is still outside 1% of its settled value.
+
+Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
 
 `signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic.
 
@@ -105,9 +114,10 @@ The FSM (`rtl/ibaref_trim_fsm.sv`) drives the top level's trim bus and comparato
 |---|---|
 | `xschem/` | Schematics and symbols of every block, one block a file (`ibaref_load.sch` and `ibaref_comparator.sch` are typed out by the scripts beside them) |
 | `spice/` | Netlists written from the schematics by `make netlists` |
-| `rtl/` | Trim FSM, clock gate and the cosimulation wrapper |
-| `benches/` | ngspice decks of every row, their shared fixtures and the measurement code (`benches/measure/`) |
+| `rtl/` | Trim FSM, clock gate, the cosimulation wrapper and the real-number model |
+| `benches/` | ngspice decks of every row, their shared fixtures and the measurement code (`benches/measure/`), the model's fit and check (`benches/model/`) and the FSM's testbench and reset test (`benches/logic/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code and of the FSM in cosimulation, their decks (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | Tests of the measurement, fit, flow-report and plot code and of the FSM in cosimulation, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `layout/` | Magic script of the drawn core and its make rules |
-| `doc/` | Design review table, the notes on design failures, and the layout picture and its generator |
+| `flow/` | OpenROAD flow set-up of the FSM on sky130_fd_sc_hd and its report reader |
+| `doc/` | Datasheet and its run targets, design review table, the notes on design failures, and the plots and layout picture with their generators |

@@ -83,10 +83,10 @@ Every figure names one of these runs.
 
 | Run | What was run | Netlist |
 |---|---|---|
-| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 67df4ac, 2026-12-24 | Extracted core (capacitance only), comparator schematic |
-| Datasheet | `make datasheet` (below) on commit 0271aa5, 2026-12-24, whose circuit is that of 67df4ac | Extracted core (capacitance only), comparator schematic |
+| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 7b497e5, 2026-12-24. The circuit is that of commit 67df4ac, whose CI run gave the same figures except the trim steps, which trim_steps now reads after 3 ms at each code instead of 0.5 ms | Extracted core (capacitance only), comparator schematic; the model in Icarus |
+| Datasheet | `make datasheet` (below) on commit 0271aa5, 2026-12-24, whose circuit is that of 67df4ac; `make datasheet-steps` again on commit 4da9d75 with the 3 ms hold | Extracted core (capacitance only), comparator schematic |
 
-None of the figures comes from the real-number model.
+The model's figures are marked as such; every other figure comes from transistors.
 
 ## Electrical characteristics
 
@@ -106,8 +106,8 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | Start-up on a 10 ms VDDA ramp | time after the ramp's end | 0 | 0 | 0 | ms | at most 2 | CI |
 | Settling after VDDD rises 3 ms late | to within 1% of the code-32 value | 0.012 (ff) | 0.021 | 0.21 (ss) | ms | | CI |
 | VREF with VDDD off | against the code-32 value | 0 (ff) | 0.00004 | 0.067 (ss) | % | | CI |
-| Smallest trim step | of 63, against VREF at the lower code | 0.079 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
-| Largest trim step | of 63, code 0 to 1 at every corner | 0.460 (ss) | 0.530 | 0.770 (ff) | % | at most 1.0 | CI |
+| Smallest trim step | of 63, against VREF at the lower code | 0.133 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
+| Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
 | Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
 | VREF excursion at a strobe | largest of the search, 1.5 V, 27 C | 0.036 (ss) | 0.054 | 0.080 (ff) | mV | | CI |
 
@@ -152,7 +152,7 @@ Each part is trimmed at 1.5 V and 27 C (the tc_trim bench searches with the FSM'
 | ff_hot | 1.5 V | 207.1 | 192.0 to 223.0 | 7 | Datasheet |
 | ff_hot | 1.8 V | 208.0 | 192.1 to 222.2 | 7 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI, commit 67df4ac). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bound, all 30 ss_cold runs and 21 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 350.3 ppm/C (ss_cold, 1.4 V, sample 2).
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bound, all 30 ss_cold runs and 21 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 350.3 ppm/C (ss_cold, 1.4 V, sample 2).
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt).
 
@@ -173,11 +173,50 @@ FAIL is asserted in two cases:
 
 A part with FAIL asserted is not trimmed and must be rejected, after the tester has checked that VDDA, the temperature and VTARGET were right. A rising edge of START starts a new search from code 32, but no run covers a repeated search. The CI runs ended with DONE high and FAIL low at every corner and on every mismatch sample.
 
+## Start-up after a brown-out
+
+The settling figures above start from a discharged core. After a dip of VDDA to 0.5 V for 100 us the core comes back more slowly, because the start-up's kick node is not discharged by the dip. Measured by the model's fit from the end of the rise into 1% of the settled VREF: 2.55 ms at ss, 0 C (against 1.53 ms from 0 V), 0.99 ms at tt, 0 C and 0.29 ms at tt, 27 C (extracted core, `signoff sim signoff/ibaref.toml model_check`, commit 92721a1, 2026-12-24). A system that sequences on VREF after a brown-out should wait for the model's delay given below.
+
+## Behavioural model
+
+`rtl/ibaref_model.sv` is a real-number SystemVerilog model with the ports code[5:0], vdda, temp_c and corner in, and vref and ready out. With T in kelvin and dT = T - 300.15 K,
+
+    vref = v0 + a1·dT + a2·dT² + (n0 + n1·dT)·(kT/q)·ln((b + code)/(b + 32)) + s·(vdda - 1.5)
+
+while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises through v_start, falls as soon as VDDA drops below v_release, and the delay restarts on every rise. The parameters are not committed. `benches/model/fit.py` fits them at a corner from eight transients of the extracted core (codes 0, 32 and 63 at 0, 27 and 70 C, both supply ends, slow ramps and brown-outs), and the model reads them from the file named by `+ibaref_params=`.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| v0 | 223.936 | 216.436 | 231.417 | mV |
+| a1 | 36.05 | 49.83 | 30.51 | uV/K |
+| a2 | -2.234 | -3.628 | -0.074 | uV/K² |
+| n0 | 1.2776 | 1.2659 | 1.2922 | |
+| n1 | 4.05 | 3.62 | 4.69 | 1e-3/K |
+| b | 30.11 | 30.69 | 29.04 | units |
+| s | 1.89 | 2.05 | 2.12 | mV/V |
+| v_start | 1.098 | 1.096 | 1.188 | V |
+| v_release | 1.034 | 1.083 | 1.188 | V |
+| t_delay | 0.99 | 2.56 | 0.42 | ms |
+
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. Against the extracted core on all 64 codes at the corner's own temperature and supply, the largest difference is 0.17 mV at tt (code 0), 0.09 mV at ss_cold (code 12) and 0.34 mV at ff_hot (code 31), within the specification's 1 mV. ready is never high while the core's VREF is outside 1% of its settled value, over the fit's ramps and brown-outs and a 1 ms ramp with a dip to 0.7 V that the fit does not use (CI, model_check, model in Icarus).
+
+## Trim controller
+
+| Check | Result | Specification | Run |
+|---|---|---|---|
+| Self-checking testbench around the model, tt, 1.5 V, 27 C | 0 failures in 101 cases | 0 failures, at least 64 cases | CI, fsm_bench |
+| Reset from power-up with unknown inputs, Icarus | 0 unknown of 242 output bits checked | 0 unknown | CI, fsm_reset |
+| OpenROAD flow on sky130_fd_sc_hd, detailed-route violations | 0 | 0 | CI, fsm_flow |
+| Setup and hold slack, ss, 100 C, 1.60 V Liberty, 5% derate | 27.92 ns, 0.77 ns | at least 0 | CI, fsm_flow |
+| Setup and hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | 29.42 ns, 0.24 ns | at least 0 | CI, fsm_flow |
+
+The testbench runs a target at the midpoint of every pair of adjacent codes, targets beyond both ends of the range (FAIL expected), comparator offsets of 0.45 and 0.55 of a step of both signs, START and RST_N during a search, and checks that the FSM's clock and the comparator strobe stop after DONE. The flow synthesises the controller with the kit's clock-gating cell in place of the behavioural gate and times it at 100 ns, because OpenSTA's single-precision times lose resolution at the 1 ms period of the 1 kHz clock. The synthesised controller has 114 cells.
+
 ## Layout
 
 ![Drawn core](img/ibaref_core.png)
 
-The core is one cell of 142.3 um by 140.0 um (19,989 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (CI, commit 67df4ac). The comparator is not drawn yet, so the area of the whole macro is not known.
+The core is one cell of 142.3 um by 140.0 um (19,989 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (CI, commit 7b497e5). The comparator is not drawn yet, so the area of the whole macro is not known.
 
 ## Plots
 
@@ -187,7 +226,7 @@ Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed
 
 ![VREF against code](img/datasheet_vref_code.png)
 
-Figure 2. VREF at each of the 64 codes at each corner's own VDDA and temperature. Extracted core, trim_steps bench, Datasheet run (`make datasheet-steps`, commit 0271aa5, 2026-12-24).
+Figure 2. VREF at each of the 64 codes at each corner's own VDDA and temperature. Extracted core, trim_steps bench with each code held 3 ms, Datasheet run (`make datasheet-steps`, commit 4da9d75, 2026-12-24).
 
 ![Core current against temperature](img/datasheet_core_current.png)
 
