@@ -68,7 +68,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 15 minutes 25 seconds of wall time on 8 cores (commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 13 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 14 minutes 2 seconds of wall time on 8 cores (commit 68dabba; 15 minutes 25 seconds on commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs.
 
