@@ -165,6 +165,15 @@ module fsm_bench_tb;
     #1;
   endtask
 
+  // A case sets its target and comparator offset, then starts a search.
+  task automatic open_case(input string name, input real target, input real comparator_offset);
+    case_name = name;
+    cases++;
+    vtarget = target;
+    offset = comparator_offset;
+    request_start();
+  endtask
+
   // Waits for DONE from the edge that sampled START, then checks the result and the strobes.
   task automatic finish_search(input real target, input real comparator_offset);
     int cycles;
@@ -237,11 +246,7 @@ module fsm_bench_tb;
 
   // CASES
   task automatic search_case(input string name, input real target, input real comparator_offset);
-    case_name = name;
-    cases++;
-    vtarget = target;
-    offset = comparator_offset;
-    request_start();
+    open_case(name, target, comparator_offset);
     finish_search(target, comparator_offset);
     check_gate_closed();
   endtask
@@ -251,11 +256,7 @@ module fsm_bench_tb;
   // then are its own.
   task automatic restart_case(input string name, input real first_target, input real target,
                               input int restart_after);
-    case_name = name;
-    cases++;
-    vtarget = first_target;
-    offset = 0.0;
-    request_start();
+    open_case(name, first_target, 0.0);
     repeat (restart_after) @(posedge clk);
     #1;
     request_start();
@@ -269,11 +270,7 @@ module fsm_bench_tb;
   // released. The controller must show its reset state at once and stay idle.
   task automatic reset_case(input string name, input real target, input int reset_after,
                             input bit low_phase, input bit strobe_expected);
-    case_name = name;
-    cases++;
-    vtarget = target;
-    offset = 0.0;
-    request_start();
+    open_case(name, target, 0.0);
     repeat (reset_after) @(posedge clk);
     if (low_phase) @(negedge clk);
     #(HALF_PERIOD / 2);
