@@ -11,6 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+from nominal import DECLARATION, NominalError, read_nominal  # noqa: E402
+
 # CORNERS
 # Process in a run's title line, the corner it belongs to, and that corner's VDDA
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
@@ -304,17 +307,17 @@ def summarize(trimmed, mismatch, codes, currents, spread_corners, spread_samples
 
 
 def nominal_mv(path):
-    match = re.search(r"^\.param vref_nominal = ([0-9.]+)", Path(path).read_text(), re.M)
-    if not match:
-        raise LogError(f"{path}: no vref_nominal")
-    return 1000 * float(match.group(1))
+    try:
+        return 1000 * read_nominal(path)
+    except NominalError as error:
+        raise LogError(str(error)) from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/datasheet", type=Path)
     parser.add_argument("--out", default="doc/img", type=Path)
-    parser.add_argument("--nominal", default="benches/nominal.spice", type=Path)
+    parser.add_argument("--nominal", default=DECLARATION, type=Path)
     args = parser.parse_args(argv)
     runs = args.runs
     try:
