@@ -15,7 +15,7 @@ module ibaref_model (
   localparam real CHARGE = 1.602176634e-19;
   localparam real T_FIT = 300.15;  // K, the fit's reference temperature (27 C)
   localparam int CORNERS = 3;
-  localparam int NAMES = 10;
+  localparam int NAMES = 12;
 
   // PARAMETER TABLE
   real value[CORNERS][NAMES];
@@ -23,7 +23,7 @@ module ibaref_model (
   bit  loaded = 1'b0;
 
   // Parameters of the active corner
-  real v0, a1, a2, n0, n1, b, s;
+  real v0, a1, a2, a3, a4, n0, n1, b, s;
   real v_start, v_release, t_delay;
   int  active = -1;
 
@@ -35,7 +35,7 @@ module ibaref_model (
   endfunction
 
   function automatic int name_index(string name);
-    string names[NAMES] = '{"v0", "a1", "a2", "n0", "n1", "b", "s", "v_start", "v_release", "t_delay"};
+    string names[NAMES] = '{"v0", "a1", "a2", "a3", "a4", "n0", "n1", "b", "s", "v_start", "v_release", "t_delay"};
     for (int index = 0; index < NAMES; index++) if (name == names[index]) return index;
     return -1;
   endfunction
@@ -89,13 +89,15 @@ module ibaref_model (
     v0 = value[index][0];
     a1 = value[index][1];
     a2 = value[index][2];
-    n0 = value[index][3];
-    n1 = value[index][4];
-    b = value[index][5];
-    s = value[index][6];
-    v_start = value[index][7];
-    v_release = value[index][8];
-    t_delay = value[index][9];
+    a3 = value[index][3];
+    a4 = value[index][4];
+    n0 = value[index][5];
+    n1 = value[index][6];
+    b = value[index][7];
+    s = value[index][8];
+    v_start = value[index][9];
+    v_release = value[index][10];
+    t_delay = value[index][11];
     if (b <= 0.0) $fatal(1, "ibaref_model: b of corner %s is not positive", corner_name(index));
     if (t_delay < 0.0) $fatal(1, "ibaref_model: t_delay of corner %s is negative", corner_name(index));
     if (v_release > v_start) $fatal(1, "ibaref_model: v_release of corner %s is above v_start", corner_name(index));
@@ -129,6 +131,9 @@ module ibaref_model (
   always @(elapsed) if (elapsed == started) ready = 1'b1;
 
   // OUTPUT
+  // The level at code 32 is a quartic in T - T_FIT, fitted to the core from 0 to 70 C in 10 C steps.
+  // The core's bow is not a parabola, and a quadratic through three temperatures missed it by 1.5 mV
+  // in between. A quartic follows it within a few tens of microvolts and assumes no sizes of the core.
   real t, dt, vt, n;
 
   always @(code or vdda or temp_c or ready or active) begin
@@ -142,7 +147,8 @@ module ibaref_model (
       dt = t - T_FIT;
       vt = BOLTZMANN * t / CHARGE;
       n = n0 + n1 * dt;
-      vref = v0 + a1 * dt + a2 * dt ** 2 + n * vt * $ln((b + code) / (b + 32.0)) + s * (vdda - 1.5);
+      vref = v0 + a1 * dt + a2 * dt ** 2 + a3 * dt ** 3 + a4 * dt ** 4
+           + n * vt * $ln((b + code) / (b + 32.0)) + s * (vdda - 1.5);
     end
   end
 

@@ -1,6 +1,7 @@
 """The model's fit, its comparison with the transistors, and the SystemVerilog model itself."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -17,7 +18,8 @@ import check  # noqa: E402
 import fit  # noqa: E402
 from fit import FitError  # noqa: E402
 
-PARAMS = {"v0": 0.224, "a1": 36e-6, "a2": -2.2e-6, "n0": 1.28, "n1": 0.004, "b": 30.0, "s": 0.0019}
+PARAMS = {"v0": 0.224, "a1": -41e-6, "a2": -3.2e-6, "a3": 69e-12, "a4": -36e-12, "n0": 1.28, "n1": 0.004, "b": 30.0,
+          "s": 0.0019}
 
 
 def fit_set(params, supply=1.5):
@@ -27,6 +29,8 @@ def fit_set(params, supply=1.5):
             points.append((temp, code, supply, fit.model_vref(params, temp, code, supply)))
     for volts in fit.SUPPLY_ENDS:
         points.append((fit.SUPPLY_TEMP, 32, volts, fit.model_vref(params, fit.SUPPLY_TEMP, 32, volts)))
+    for temp in fit.SWEEP_TEMPS:
+        points.append((temp, 32, supply, fit.model_vref(params, temp, 32, supply)))
     return points
 
 
@@ -59,6 +63,42 @@ def test_trim_term_uses_kelvin():
     span = {temp: fit.model_vref(params, temp, 0, 1.5) - fit.model_vref(params, temp, 32, 1.5) for temp in (0, 27, 70)}
     assert span[0] / span[27] == pytest.approx(273.15 / 300.15, rel=1e-12)
     assert span[70] / span[27] == pytest.approx(343.15 / 300.15, rel=1e-12)
+
+
+def test_fit_follows_the_quartic_terms():
+    params = dict(PARAMS, a3=-2 * PARAMS["a3"], a4=2 * PARAMS["a4"])
+    found, _ = fit.fit_level(fit_set(params))
+    assert found["a3"] == pytest.approx(-2 * PARAMS["a3"], rel=1e-6)
+    assert found["a4"] == pytest.approx(2 * PARAMS["a4"], rel=1e-6)
+    curve = {temp: fit.model_vref(params, temp, 32, 1.5) - fit.model_vref(dict(params, a3=0, a4=0), temp, 32, 1.5)
+             for temp in (0, 70)}
+    assert curve[0] == pytest.approx(-2 * 69e-12 * (-27) ** 3 + 2 * -36e-12 * 27 ** 4, rel=1e-9)
+    assert curve[70] == pytest.approx(-2 * 69e-12 * 43 ** 3 + 2 * -36e-12 * 43 ** 4, rel=1e-9)
+
+
+def test_fit_needs_the_sweep():
+    points = [point for point in fit_set(PARAMS) if point[0] in fit.FIT_TEMPS]
+    with pytest.raises(FitError, match="fewer than the 6 level terms"):
+        fit.fit_level(points)
+    one_more = points + [point for point in fit_set(PARAMS) if point[0] == fit.SWEEP_TEMPS[0]]
+    with pytest.raises(FitError, match="undetermined"):
+        fit.fit_level(one_more)
+
+
+def test_fit_level_ignores_the_trim_misfit():
+    points = fit_set(PARAMS)
+    bent = [(temp, code, vdda, vref + (0.2e-3 if code == 0 else 0)) for temp, code, vdda, vref in points]
+    found, worst = fit.fit_level(bent)
+    for name in ("v0", "a1", "a2", "a3", "a4", "s"):
+        assert found[name] == pytest.approx(PARAMS[name], rel=1e-6, abs=1e-15), name
+    assert 0.01e-3 < worst < 0.2e-3
+
+
+def test_fit_needs_code_32_beside_each_code():
+    points = [point for point in fit_set(PARAMS) if not (point[0] == 70 and point[1] == 32)]
+    points += [(70.0, 32, 1.6, fit.model_vref(PARAMS, 70.0, 32, 1.6))]
+    with pytest.raises(FitError, match="code 0 at 70 C and 1.5 V has no code-32 value"):
+        fit.fit_level(points)
 
 
 def test_fit_needs_every_temperature():
@@ -227,7 +267,7 @@ def stand_in_fit():
 
 def test_stand_in_fit_level(stand_in_fit):
     params, result = stand_in_fit
-    for name in ("v0", "a1", "a2", "n0", "n1", "b"):
+    for name in ("v0", "a1", "a2", "a3", "a4", "n0", "n1", "b"):
         assert result["params"][name] == pytest.approx(params[name], rel=1e-4), name
     assert abs(result["params"]["s"]) < 1e-6
 
@@ -259,6 +299,47 @@ def test_worst_error_in_both_orders(code, sign):
     assert where == code
     error, where = check.worst_error(transistors, model)
     assert (error, where) == (pytest.approx(0.7, rel=1e-9), code)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_temperature_error_picks_the_worst(order):
+    core = {temp: 0.22 + 1e-5 * temp for temp in check.CHECK_TEMPS}
+    offsets = [0.1e-3, -0.3e-3, 0.2e-3, -0.05e-3, 0.25e-3, 0.0, -0.15e-3][::order]
+    model = {temp: core[temp] + offset for temp, offset in zip(check.CHECK_TEMPS, offsets)}
+    worst = check.CHECK_TEMPS[1] if order == 1 else check.CHECK_TEMPS[-2]
+    assert check.temperature_error(model, core) == (pytest.approx(0.3, rel=1e-9), worst)
+    assert check.temperature_error(core, model) == (pytest.approx(0.3, rel=1e-9), worst)
+
+
+def test_temperature_error_needs_every_temperature():
+    core = {temp: 0.22 for temp in check.CHECK_TEMPS}
+    short = {temp: 0.22 for temp in check.CHECK_TEMPS[:-1]}
+    with pytest.raises(FitError, match="same temperatures"):
+        check.temperature_error(short, core)
+    with pytest.raises(FitError, match="same temperatures"):
+        check.temperature_error(core, short)
+    with pytest.raises(FitError, match="same temperatures"):
+        check.temperature_error({}, {})
+    with pytest.raises(FitError, match="not finite"):
+        check.temperature_error({**core, check.CHECK_TEMPS[0]: float("nan")}, core)
+
+
+def test_check_temperatures_lie_between_the_fit_points():
+    fitted = set(fit.FIT_TEMPS) | set(fit.SWEEP_TEMPS)
+    assert fitted.isdisjoint(check.CHECK_TEMPS)
+    assert min(fitted) == 0 and max(fitted) == 70
+    assert all(any(abs(temp - point) == 5 for point in fitted) for temp in check.CHECK_TEMPS)
+
+
+def test_sweep_values_read_each_run():
+    time = ramp(fit.START, 5e-6)
+    waves = {fit.sweep_name(temp): fit.Waveform(time, np.full_like(time, 0.2 + 1e-4 * temp), np.full_like(time, 1.5))
+             for temp in check.CHECK_TEMPS}
+    values = check.sweep_values(waves, check.CHECK_TEMPS)
+    assert values[65.0] == pytest.approx(0.2065, abs=1e-12)
+    del waves[fit.sweep_name(35.0)]
+    with pytest.raises(FitError, match="sweep_t35"):
+        check.sweep_values(waves, check.CHECK_TEMPS)
 
 
 def test_worst_error_needs_every_code():
@@ -305,7 +386,7 @@ def sweep(vvp, params, corner, temp, vdda):
     return check.parse_sweep(output), float(re.search(r"^ready_at (\S+)", output, re.M).group(1))
 
 
-@pytest.mark.parametrize("temp", [0, 27, 70])
+@pytest.mark.parametrize("temp", [0, 27, 45, 70])
 @pytest.mark.parametrize("vdda", [1.4, 1.8])
 def test_model_follows_its_equation(model_vvp, temp, vdda):
     params = fit.read_params(CASES / "params_tt.txt", "tt")
@@ -353,6 +434,14 @@ def test_commands_fail_outside_a_bench(tmp_path, monkeypatch):
     assert fit.main(["--out", str(tmp_path / "params.txt")]) == 1
     assert not (tmp_path / "params.txt").exists()
     assert check.main() == 1
+
+
+def test_parallel_runs_honour_a_smaller_limit():
+    assert fit.jobs_available({}) == min(3, len(os.sched_getaffinity(0)))
+    assert fit.jobs_available({"IBAREF_MODEL_JOBS": "1"}) == 1
+    for value in ("0", "two"):
+        with pytest.raises(FitError, match="IBAREF_MODEL_JOBS"):
+            fit.jobs_available({"IBAREF_MODEL_JOBS": value})
 
 
 def test_simulation_error_fails_the_run(tmp_path):

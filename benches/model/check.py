@@ -22,6 +22,9 @@ CHECK_LEVEL = 0.7
 CHECK_TIME = 300e-6
 CHECK_STOP = 14e-3
 
+# The temperature check runs between the fit's 10 C points, so it sees where the fitted curve could stray.
+CHECK_TEMPS = (5.0, 15.0, 25.0, 35.0, 45.0, 55.0, 65.0)
+
 
 # TRANSISTOR RUNS
 def count_run(corner):
@@ -54,9 +57,10 @@ def build_model(folder):
     return target
 
 
-def run_model(vvp, params_path, corner, extra):
+def run_model(vvp, params_path, corner, extra, temp=None):
+    temp = corner.temp if temp is None else temp
     arguments = ["vvp", "-n", str(vvp), f"+ibaref_params={params_path}",
-                 f"+corner={fit.CORNERS.index(corner.process)}", f"+temp_c={corner.temp:.9g}", *extra]
+                 f"+corner={fit.CORNERS.index(corner.process)}", f"+temp_c={temp:.9g}", *extra]
     try:
         done = subprocess.run(arguments, capture_output=True, text=True, cwd=Path(vvp).parent)
     except OSError as error:
@@ -100,6 +104,28 @@ def worst_error(model, transistors):
         raise FitError("a VREF in the comparison is not finite")
     code = int(np.argmax(errors))
     return errors[code] * 1e3, code
+
+
+def sweep_values(waves, temps):
+    values = {}
+    for temp in temps:
+        name = fit.sweep_name(temp)
+        if name not in waves:
+            raise FitError(f"no run {name} for the temperature check")
+        values[temp] = fit.settled_value(waves[name].time, waves[name].vref, START, f"VREF in {name}")
+    return values
+
+
+def temperature_error(model, core):
+    """Largest |model - core| in mV over the temperatures of the check, and its temperature."""
+    if not core or sorted(model) != sorted(core):
+        raise FitError(f"the temperature check needs VREF from the model and the core at the same temperatures, "
+                       f"not {sorted(model)} and {sorted(core)}")
+    errors = {temp: abs(model[temp] - core[temp]) for temp in core}
+    if not all(np.isfinite(list(errors.values()))):
+        raise FitError("a VREF in the temperature check is not finite")
+    worst = max(errors, key=errors.get)
+    return errors[worst] * 1e3, worst
 
 
 def ready_at(events, time, tolerance=1e-12):
@@ -146,7 +172,7 @@ def main():
     try:
         corner = fit.environment()
         folder = corner.folder / "model"
-        runs = [count_run(corner)] + fit.fit_runs(corner) + [check_run(corner)]
+        runs = [count_run(corner)] + fit.fit_runs(corner) + [check_run(corner)] + fit.sweep_runs(corner, CHECK_TEMPS)
         waves = fit.simulate_all(runs, corner, folder, fit.jobs_available())
         result = fit.fit(corner, waves)
         params_path = folder / "ibaref_params.txt"
@@ -156,6 +182,11 @@ def main():
         vvp = build_model(folder)
         model = parse_sweep(run_model(vvp, params_path, corner, [f"+vdda={corner.vdd:.9g}"]))
         error_mv, code = worst_error(model, transistors)
+
+        core_sweep = sweep_values(waves, CHECK_TEMPS)
+        model_sweep = {temp: parse_sweep(run_model(vvp, params_path, corner, [f"+vdda={corner.vdd:.9g}"], temp))[32]
+                       for temp in CHECK_TEMPS}
+        temp_error_mv, temp_worst = temperature_error(model_sweep, core_sweep)
 
         early = 0.0
         for name, center, windows in playback_cases(result, waves):
@@ -171,6 +202,8 @@ def main():
     print(f"model_error_mv = {error_mv:.6f}")
     print(f"model_error_code = {code}")
     print(f"ready_early_ms = {early * 1e3:.6f}")
+    print(f"model_temp_error_mv = {temp_error_mv:.6f}")
+    print(f"model_temp_error_c = {temp_worst:g}")
     print(f"fit_worst_mv = {result['fit_worst'] * 1e3:.6f}")
     print(f"vref_code0_mv = {transistors[0] * 1e3:.4f}")
     print(f"vref_code32_mv = {transistors[32] * 1e3:.4f}")
@@ -178,6 +211,8 @@ def main():
     print(f"v0_mv = {params['v0'] * 1e3:.4f}")
     print(f"a1_uv_per_k = {params['a1'] * 1e6:.4f}")
     print(f"a2_nv_per_k2 = {params['a2'] * 1e9:.4f}")
+    print(f"a3_pv_per_k3 = {params['a3'] * 1e12:.4f}")
+    print(f"a4_pv_per_k4 = {params['a4'] * 1e12:.6f}")
     print(f"n0 = {params['n0']:.5f}")
     print(f"n1_per_k = {params['n1']:.6g}")
     print(f"b_units = {params['b']:.4f}")

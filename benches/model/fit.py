@@ -12,17 +12,20 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from nominal import NominalError, read_nominal  # noqa: E402
+
 FIXTURE = ROOT / "benches" / "model" / "core_fixture.spice"
-NOMINAL = ROOT / "benches" / "nominal.spice"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 T_FIT = 300.15
 CORNERS = ("tt", "ss", "ff")
-NAMES = ("v0", "a1", "a2", "n0", "n1", "b", "s", "v_start", "v_release", "t_delay")
+NAMES = ("v0", "a1", "a2", "a3", "a4", "n0", "n1", "b", "s", "v_start", "v_release", "t_delay")
 
 # FIT SET
-FIT_TEMPS = (0.0, 27.0, 70.0)
+FIT_TEMPS = (0.0, 27.0, 70.0)  # codes 0, 32 and 63
+SWEEP_TEMPS = (10.0, 20.0, 30.0, 40.0, 50.0, 60.0)  # code 32, between the static runs
 SUPPLY_ENDS = (1.4, 1.8)
 SUPPLY_TEMP = 27.0
 
@@ -102,11 +105,11 @@ def environment(variables=None):
     return Corner(variables["SIGNOFF_CORNER"], process, vdd, temp, vddd, header, netlist, Path(variables["SIGNOFF_DIR"]))
 
 
-def nominal_vref(path=NOMINAL):
-    match = re.search(r"^\.param\s+vref_nominal\s*=\s*(\S+)\s*$", Path(path).read_text(), re.M)
-    if not match:
-        raise FitError(f"{path} declares no vref_nominal")
-    return float(match.group(1))
+def nominal_vref():
+    try:
+        return read_nominal()
+    except NominalError as error:
+        raise FitError(str(error)) from None
 
 
 # RUNS
@@ -122,6 +125,7 @@ def fit_runs(corner):
                   (brown + RAMP + BROWN_TIME, BROWN_LEVEL), (brown + 2 * RAMP + BROWN_TIME, corner.vdd)]
         codes = [(32, START), (0, START + DWELL), (63, START + 2 * DWELL), (32, brown)]
         runs.append(Run(f"static_t{temp:g}", temp, supply, codes, brown + 2 * RAMP + BROWN_TIME + START))
+    runs += sweep_runs(corner, SWEEP_TEMPS)
     for volts in SUPPLY_ENDS:
         runs.append(Run(f"supply_v{volts:g}".replace(".", "p"), SUPPLY_TEMP, [(0, 0), (RAMP, volts)], [(32, START)], START))
     for temp in FIT_TEMPS:
@@ -129,6 +133,14 @@ def fit_runs(corner):
         supply = [(0, 0), (SLOW_RAMP, corner.vdd), (top, corner.vdd), (top + SLOW_RAMP, 0)]
         runs.append(Run(f"slow_t{temp:g}", temp, supply, [(32, top + SLOW_RAMP)], top + SLOW_RAMP))
     return runs
+
+
+def sweep_runs(corner, temps):
+    return [Run(sweep_name(temp), temp, [(0, 0), (RAMP, corner.vdd)], [(32, START)], START) for temp in temps]
+
+
+def sweep_name(temp):
+    return f"sweep_t{temp:g}"
 
 
 def bit_level(code, bit, vddd):
@@ -251,8 +263,18 @@ def simulate_all(runs, corner, folder, jobs):
     return waves
 
 
-def jobs_available():
-    return min(3, len(os.sched_getaffinity(0)))
+def jobs_available(variables=None):
+    variables = os.environ if variables is None else variables
+    limit = 3
+    # A shared machine can cap the parallel ngspice runs below CI's three.
+    if variables.get("IBAREF_MODEL_JOBS"):
+        try:
+            limit = int(variables["IBAREF_MODEL_JOBS"])
+        except ValueError:
+            raise FitError(f"IBAREF_MODEL_JOBS is not a whole number: {variables['IBAREF_MODEL_JOBS']}") from None
+        if limit < 1:
+            raise FitError(f"IBAREF_MODEL_JOBS must be at least 1, not {limit}")
+    return min(limit, len(os.sched_getaffinity(0)))
 
 
 # MEASUREMENT
@@ -344,18 +366,22 @@ def model_vref(params, temp_c, code, vdda):
     dt = temp_c + 273.15 - T_FIT
     n = params["n0"] + params["n1"] * dt
     trim = n * thermal_voltage(temp_c) * math.log((params["b"] + code) / (params["b"] + 32))
-    return params["v0"] + params["a1"] * dt + params["a2"] * dt ** 2 + trim + params["s"] * (vdda - 1.5)
+    level = params["v0"] + params["a1"] * dt + params["a2"] * dt ** 2 + params["a3"] * dt ** 3 + params["a4"] * dt ** 4
+    return level + trim + params["s"] * (vdda - 1.5)
 
 
-def design_row(b, temp_c, code, vdda):
+def level_row(temp_c, vdda):
     dt = temp_c + 273.15 - T_FIT
+    return [1.0, dt, dt ** 2, dt ** 3, dt ** 4, vdda - 1.5]
+
+
+def trim_row(b, temp_c, code):
     trim = thermal_voltage(temp_c) * math.log((b + code) / (b + 32))
-    return [1.0, dt, dt * dt, trim, dt * trim, vdda - 1.5]
+    return [trim, (temp_c + 273.15 - T_FIT) * trim]
 
 
-def solve_linear(points, b):
-    matrix = np.array([design_row(b, temp, code, vdda) for temp, code, vdda, _ in points])
-    target = np.array([vref for *_, vref in points])
+def solve_linear(matrix, target):
+    matrix, target = np.array(matrix), np.array(target)
     scale = np.linalg.norm(matrix, axis=0)
     if np.any(scale == 0):
         raise FitError("the fit set leaves a parameter undetermined")
@@ -367,12 +393,13 @@ def solve_linear(points, b):
     return float(residual @ residual), solution
 
 
-def fit_level(points):
-    """v0, a1, a2, n0, n1, b and s from (temp_c, code, vdda, vref) points, least squares with b searched."""
-    if len(points) < 7:
-        raise FitError(f"the fit set holds {len(points)} points, fewer than the 7 parameters")
+def fit_trim(steps):
+    """n0, n1 and b from (temp_c, code, step from code 32) points, least squares with b searched."""
+    def solve(b):
+        return solve_linear([trim_row(b, temp, code) for temp, code, _ in steps], [step for *_, step in steps])
+
     grid = np.geomspace(1.0, 1000.0, 481)
-    costs = [solve_linear(points, b)[0] for b in grid]
+    costs = [solve(b)[0] for b in grid]
     best = int(np.argmin(costs))
     if best in (0, len(grid) - 1):
         raise FitError(f"the best b lies at the end of the search range ({grid[best]:g})")
@@ -380,13 +407,38 @@ def fit_level(points):
     ratio = (math.sqrt(5) - 1) / 2
     while high - low > 1e-9 * high:
         left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve_linear(points, left)[0] < solve_linear(points, right)[0]:
+        if solve(left)[0] < solve(right)[0]:
             high = right
         else:
             low = left
     b = (low + high) / 2
-    _, solution = solve_linear(points, b)
-    params = dict(zip(("v0", "a1", "a2", "n0", "n1", "s"), map(float, solution)), b=b)
+    n0, n1 = solve(b)[1]
+    return {"n0": float(n0), "n1": float(n1), "b": b}
+
+
+def fit_level(points):
+    """Every level and trim parameter from (temp_c, code, vdda, vref) points.
+
+    The trim term is zero at code 32, so the polynomial in T and s come from the code-32 points alone,
+    and n0, n1 and b from each other code's step from code 32 at the same temperature and supply.
+    """
+    level = [point for point in points if point[1] == 32]
+    if len(level) < 6:
+        raise FitError(f"the fit set holds {len(level)} points at code 32, fewer than the {6} level terms")
+    _, solution = solve_linear([level_row(temp, vdda) for temp, _, vdda, _ in level], [vref for *_, vref in level])
+    params = dict(zip(("v0", "a1", "a2", "a3", "a4", "s"), map(float, solution)))
+
+    base = {(temp, vdda): vref for temp, _, vdda, vref in level}
+    steps = []
+    for temp, code, vdda, vref in points:
+        if code != 32:
+            if (temp, vdda) not in base:
+                raise FitError(f"code {code} at {temp:g} C and {vdda:g} V has no code-32 value beside it")
+            steps.append((temp, code, vref - base[temp, vdda]))
+    if len(steps) < 3:
+        raise FitError(f"the fit set holds {len(steps)} code steps, fewer than the 3 trim terms")
+    params.update(fit_trim(steps))
+
     worst = max(abs(model_vref(params, temp, code, vdda) - vref) for temp, code, vdda, vref in points)
     return params, worst
 
@@ -431,6 +483,12 @@ def fit(corner, waves, nominal=None):
         wave = waves[name]
         value = started(settled_value(wave.time, wave.vref, START, f"VREF in {name}"), name)
         points.append((SUPPLY_TEMP, 32, volts, value))
+    for temp in SWEEP_TEMPS:
+        name = sweep_name(temp)
+        wave = waves[name]
+        value = started(settled_value(wave.time, wave.vref, START, f"VREF in {name}"), name)
+        points.append((temp, 32, corner.vdd, value))
+        levels[name] = value
 
     params, worst = fit_level(points)
 
