@@ -20,7 +20,7 @@ A model whose delay came from the ramp alone would be ready about 1 ms before th
 
 ## Cause
 
-The kick devices MK and MKX are PMOS with their gates on KICK, which MC holds low. On the ramp from 0 V KICK starts at 0 V and stays at 0.15 to 0.18 V while the kick is needed. From 1.4 V before the dip, KICK falls to 0.79 V during the 10 us edge and only to 0.64 V by the end of the dip, and it is at 0.68 V once VDDA is back at 1.4 V (a copy of the fit's deck at ss_cold, 0 C with KICK saved, run by hand). The kick devices then see about 0.7 V of gate drive instead of 1.2 V, and VREF climbs back from 175 mV without the overshoot of a discharged start.
+The kick devices MK and MKX are PMOS with their gates on KICK, which MC holds low. On the ramp from 0 V KICK starts at 0 V and stays at 0.15 to 0.18 V while the kick is needed. From 1.4 V before the dip, KICK falls to 0.79 V during the 10 us edge and only to 0.64 V by the end of the dip, and it is at 0.68 V once VDDA is back at 1.4 V (a copy of the fit's deck at ss_cold, 0 C with KICK saved, run directly in ngspice outside the make targets). The kick devices then see about 0.7 V of gate drive instead of 1.2 V, and VREF climbs back from 175 mV without the overshoot of a discharged start.
 
 ## Fix
 

@@ -16,7 +16,7 @@ The forced-start reference still ended at 212 mV, and the runs from a discharged
 
 The kick node was held low by MC, an NMOS capacitor of W=4 L=4 with its gate on KICK. Below its threshold that device is in depletion and holds little charge, so during the 10 us ramp KICK rose with VDDA (through the gates of MK and MKX and the drain of MS) until MC turned on, near its threshold. On the schematic KICK settled at 0.39 V; on the extracted netlist, whose four-finger MS has more drain junction on the n-well, it started at 0.46 V and drifted to 0.53 V. MK and MKX then ran in weak inversion, the kick into NG fell by several times, NM stayed 38 mV lower (0.30 V against 0.34 V), and M1 discharged PB about three times more slowly, so the loop took 2.5 ms to take over from the kick.
 
-We told the two suspects apart with waveform runs of the settle deck at ss_cold, written by `signoff sim` for the extracted core and then run by hand with more nodes saved (work tree over commit 3a21124):
+We told the two suspects apart with waveform runs of the settle deck at ss_cold, written by `signoff sim` for the extracted core and then run directly in ngspice, outside the make targets, with more nodes saved (work tree over commit 3a21124):
 
 - extracted netlist as drawn: KICK 0.46 to 0.53 V while the kick is on, VREF inside 1% after 3.13 ms;
 - the same with an ideal 600 fF capacitor added from KICK to VSS, a diagnostic only: KICK 0.10 V, VREF inside 1% after about 1.2 ms.

@@ -4,7 +4,7 @@ The model_check bench reads VREF at all 64 codes from one transient of the extra
 
 ## What went wrong
 
-The first count used a 0.5 ms dwell, as trim_steps does (runs by hand of a counting deck of the core alone, extracted, at ss, 0 C). A log curve through codes 0, 32 and 63 missed that count by up to 0.23 mV, in a pattern that followed the count's carries (codes 8, 16 and 48). Drawn the same way through a count with a 4 ms dwell, the curve met every code within 0.022 mV.
+The first count used a 0.5 ms dwell, as trim_steps does (a counting deck of the core alone, extracted, at ss, 0 C, run directly in ngspice outside the make targets). A log curve through codes 0, 32 and 63 missed that count by up to 0.23 mV, in a pattern that followed the count's carries (codes 8, 16 and 48). Drawn the same way through a count with a 4 ms dwell, the curve met every code within 0.022 mV.
 
 At ss, 0 C, VREF settles slowly after a code change. In the bench's own runs (commit 92721a1, 24 December 2026, extracted core, VREF against its value at the end of the window):
 
@@ -18,7 +18,7 @@ The slow settling belongs to 0 C. There the change from 0 to 63 is still 353 uV 
 
 ## Cause
 
-A segment that turns off leaves its source node (SEG) and its stack midpoint (MID) floating. They charge up through the segment's own units, which still take current from X until their source has risen, and at ss, 0 C that current is a few nA for the whole load. In a run by hand of the core alone that stepped from code 15 to 16 at ss, 0 C with SEG3 saved, SEG3 rose from 0.20 V to 0.33 V over about 4 ms, and VREF approached its settled value at the same pace.
+A segment that turns off leaves its source node (SEG) and its stack midpoint (MID) floating. They charge up through the segment's own units, which still take current from X until their source has risen, and at ss, 0 C that current is a few nA for the whole load. In a deck of the core alone that stepped from code 15 to 16 at ss, 0 C with SEG3 saved, run directly in ngspice outside the make targets, SEG3 rose from 0.20 V to 0.33 V over about 4 ms, and VREF approached its settled value at the same pace.
 
 With ngspice's default tolerances (reltol 1e-3) the same run did not settle. VREF was still creeping by about 4 uV/ms 10 ms after the step, 0.13 mV away from the value that tighter tolerances give.
 
