@@ -181,24 +181,34 @@ The settling figures above start from a discharged core. After a dip of VDDA to 
 
 `rtl/ibaref_model.sv` is a real-number SystemVerilog model with the ports code[5:0], vdda, temp_c and corner in, and vref and ready out. With T in kelvin and dT = T - 300.15 K,
 
-    vref = v0 + a1·dT + a2·dT² + (n0 + n1·dT)·(kT/q)·ln((b + code)/(b + 32)) + s·(vdda - 1.5)
+    vref = v0 + a1·dT + a2·dT² + a3·dT³ + a4·dT⁴ + (n0 + n1·dT)·(kT/q)·ln((b + code)/(b + 32)) + s·(vdda - 1.5)
 
-while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises through v_start, falls as soon as VDDA drops below v_release, and the delay restarts on every rise. The parameters are not committed. `benches/model/fit.py` fits them at a corner from eight transients of the extracted core (codes 0, 32 and 63 at 0, 27 and 70 C, both supply ends, slow ramps and brown-outs), and the model reads them from the file named by `+ibaref_params=`.
+while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises through v_start, falls as soon as VDDA drops below v_release, and the delay restarts on every rise. The parameters are not committed. `benches/model/fit.py` fits them at a corner from fourteen transients of the extracted core (codes 0, 32 and 63 at 0, 27 and 70 C, code 32 at 10 to 60 C in 10 C steps, both supply ends, slow ramps and brown-outs), and the model reads them from the file named by `+ibaref_params=`. The level terms v0 to a4 and s come from the code-32 runs alone, where the trim term is zero, and n0, n1 and b from the steps of codes 0 and 63 from code 32. The level is a quartic because the core's curve over temperature is not a parabola (design note on the model's level over temperature).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| v0 | 223.936 | 216.436 | 231.417 | mV |
-| a1 | 36.05 | 49.83 | 30.51 | uV/K |
-| a2 | -2.234 | -3.628 | -0.074 | uV/K² |
-| n0 | 1.2776 | 1.2659 | 1.2922 | |
-| n1 | 4.05 | 3.62 | 4.69 | 1e-3/K |
-| b | 30.11 | 30.69 | 29.04 | units |
-| s | 1.89 | 2.05 | 2.12 | mV/V |
+| v0 | 223.89 | 216.40 | 231.40 | mV |
+| a1 | -41.26 | -7.51 | -53.73 | uV/K |
+| a2 | -3.232 | -4.736 | -1.001 | uV/K² |
+| a3 | 68.44 | 45.53 | 76.52 | nV/K³ |
+| a4 | -29.8 | 300.2 | -145.8 | pV/K⁴ |
+| n0 | 1.2707 | 1.2627 | 1.2845 | |
+| n1 | 4.07 | 3.64 | 4.72 | 1e-3/K |
+| b | 29.86 | 30.58 | 28.79 | units |
+| s | 1.99 | 2.17 | 1.92 | mV/V |
 | v_start | 1.098 | 1.096 | 1.188 | V |
 | v_release | 1.034 | 1.083 | 1.188 | V |
 | t_delay | 0.99 | 2.56 | 0.42 | ms |
 
-Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. Against the extracted core on all 64 codes at the corner's own temperature and supply, the largest difference is 0.17 mV at tt (code 0), 0.09 mV at ss_cold (code 12) and 0.34 mV at ff_hot (code 31), within the specification's 1 mV. ready is never high while the core's VREF is outside 1% of its settled value, over the fit's ramps and brown-outs and a 1 ms ramp with a dip to 0.7 V that the fit does not use (CI, model_check, model in Icarus).
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from `signoff sim signoff/ibaref.toml model_check` at each corner on commit e79e3ef (extracted core, model in Icarus).
+
+| Check | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Largest difference on all 64 codes at the corner's temperature and supply (model_agreement) | 0.23 mV (code 0) | 0.13 mV (code 63) | 0.23 mV (code 0) | 1 mV, specification |
+| Largest difference at code 32 and the corner's supply, 5 to 65 C in 10 C steps, which the fit does not use (model_temp_error) | 0.031 mV (5 C) | 0.039 mV (5 C) | 0.017 mV (65 C) | 1 mV, project row |
+| Time that ready is high while the core's VREF is outside 1% of its settled value (model_ready_not_early) | 0 ms | 0 ms | 0 ms | 0 ms, project row |
+
+The ready check covers the fit's ramps and brown-outs and a 1 ms ramp with a dip to 0.7 V that the fit does not use.
 
 ## Trim controller
 
