@@ -94,6 +94,19 @@ def test_fit_level_ignores_the_trim_misfit():
     assert 0.01e-3 < worst < 0.2e-3
 
 
+def test_fit_steps_from_the_mean_of_repeated_code_32_runs():
+    points, shift = [], -0.1e-3
+    for temp, code, vdda, vref in fit_set(PARAMS, 1.4):
+        if code == 32 and temp == fit.SUPPLY_TEMP and vdda == 1.4:
+            vref, shift = vref + shift, -shift
+        points.append((temp, code, vdda, vref))
+    repeated = [point for point in points if point[:3] == (fit.SUPPLY_TEMP, 32, 1.4)]
+    assert [round((vref - fit.model_vref(PARAMS, 27, 32, 1.4)) * 1e3, 6) for *_, vref in repeated] == [-0.1, 0.1]
+    found, _ = fit.fit_level(points)
+    for name in ("n0", "n1", "b"):
+        assert found[name] == pytest.approx(PARAMS[name], rel=1e-6), name
+
+
 def test_fit_needs_code_32_beside_each_code():
     points = [point for point in fit_set(PARAMS) if not (point[0] == 70 and point[1] == 32)]
     points += [(70.0, 32, 1.6, fit.model_vref(PARAMS, 70.0, 32, 1.6))]

@@ -424,11 +424,15 @@ def fit_level(points):
     """
     level = [point for point in points if point[1] == 32]
     if len(level) < 6:
-        raise FitError(f"the fit set holds {len(level)} points at code 32, fewer than the {6} level terms")
+        raise FitError(f"the fit set holds {len(level)} points at code 32, fewer than the 6 level terms")
     _, solution = solve_linear([level_row(temp, vdda) for temp, _, vdda, _ in level], [vref for *_, vref in level])
     params = dict(zip(("v0", "a1", "a2", "a3", "a4", "s"), map(float, solution)))
 
-    base = {(temp, vdda): vref for temp, _, vdda, vref in level}
+    # A supply run at the corner's own supply repeats the static run at 27 C, and the two are averaged.
+    beside = {}
+    for temp, _, vdda, vref in level:
+        beside.setdefault((temp, vdda), []).append(vref)
+    base = {key: sum(values) / len(values) for key, values in beside.items()}
     steps = []
     for temp, code, vdda, vref in points:
         if code != 32:
