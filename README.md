@@ -47,7 +47,7 @@ The trimmed-TC row is missed after three recorded design attempts. VREF bows ove
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 0.99 ms at tt, 2.56 ms at ss_cold and 0.42 ms at ff_hot, set at ss_cold by the slower return of the core after a brown-out (design note on the core's restart after a brown-out). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.039 mV of the core at every corner (model_temp_error, `signoff sim` of model_check at each corner on commit e79e3ef, extracted core; design note on the model's level over temperature). The table's model_agreement figures come from the earlier quadratic fit, and in the same runs of the new fit they are 0.23 mV at tt, 0.13 mV at ss_cold and 0.23 mV at ff_hot. The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 0.99 ms at tt, 2.56 ms at ss_cold and 0.42 ms at ff_hot, set at ss_cold by the slower return of the core after a brown-out (design note on the core's restart after a brown-out). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.039 mV of the core at every corner (model_temp_error, `signoff sim` of model_check at each corner on commit 09518d9, extracted core; design note on the model's level over temperature). The table's model_agreement figures come from the earlier quadratic fit, and in the same runs of the new fit they are 0.23 mV at tt, 0.13 mV at ss_cold and 0.23 mV at ff_hot. The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
 The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (design note on the VREF level).
 

@@ -200,7 +200,7 @@ while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises
 | v_release | 1.034 | 1.083 | 1.188 | V |
 | t_delay | 0.99 | 2.56 | 0.42 | ms |
 
-Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from `signoff sim signoff/ibaref.toml model_check` at each corner on commit e79e3ef (extracted core, model in Icarus).
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from `signoff sim signoff/ibaref.toml model_check` at each corner on commit 09518d9 (extracted core, model in Icarus).
 
 | Check | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -29,6 +29,6 @@ A second fault showed once the quartic was in place. With the level and the trim
 - The level is a quartic in dT. Its five terms and s come from the code-32 points alone, where the trim term is zero. n0, n1 and b come from the steps of codes 0 and 63 from code 32 in the same runs.
 - model_check runs the core at 5 to 65 C in 10 C steps, which the fit does not use, and prints the largest difference at code 32 as model_temp_error_mv. The project row model_temp_error holds it to 1 mV at every corner.
 
-In `signoff sim signoff/ibaref.toml model_check` at each corner on commit e79e3ef (extracted core, model in Icarus), the temperature error is 0.031 mV at tt, 0.039 mV at ss_cold and 0.017 mV at ff_hot. The largest difference on the 64 codes moved from 0.17, 0.09 and 0.34 mV (the same bench on commit daf1f53) to 0.23, 0.13 and 0.23 mV, because the trim terms no longer hide their misfit in the level.
+In `signoff sim signoff/ibaref.toml model_check` at each corner on commit 09518d9 (extracted core, model in Icarus), the temperature error is 0.031 mV at tt, 0.039 mV at ss_cold and 0.017 mV at ff_hot. The largest difference on the 64 codes moved from 0.17, 0.09 and 0.34 mV (the same bench on commit daf1f53) to 0.23, 0.13 and 0.23 mV, because the trim terms no longer hide their misfit in the level.
 
-The 13 extra transients of 6 ms raise the bench's CPU time (user and system) from 59 to 64 s to 75 to 77 s per corner. The 64-code count (about 30 s) stays the longest single run, so with three parallel runs the bench's wall time is set by the count as before. With two parallel runs on the shared machine the bench took 41 to 42 s after the change and 44 to 62 s before it, a spread set by the machine's load.
+The 13 extra transients of 6 ms raise the bench's CPU time (user and system) from 59 to 64 s per corner (one run of each corner on commit daf1f53) to 65 to 77 s (two runs of each corner). The 64-code count (about 30 s) stays the longest single run, so with three parallel runs the bench's wall time is still set by the count. With two parallel runs on a shared machine the bench took 35 to 42 s after the change and 44 to 62 s before it, a spread set by the machine's load.
