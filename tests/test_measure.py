@@ -172,3 +172,67 @@ def test_core_current_sign_follows_the_load(tmp_path):
 def test_core_current_short_run_fails(tmp_path):
     figures, clean = run_case("core_current", tmp_path, edit=lambda text: text.replace("tran 2u 6m", "tran 2u 4m"))
     assert not clean or "core_current_na" not in figures
+
+
+# HELD TEMPERATURE SWEEP
+def held_sweep(slope=1e-3, tau_low=0.1e-3, tau_high=0.45e-3, split_c=47, hold_start=3e-3, hold_tries=4):
+    """Level and hold at each temperature of the stand-in, from its exact step response."""
+    window, tolerance = 0.2e-3, 20e-6
+    points = []
+    for celsius in range(0, 71, 5):
+        final = 0.25 * (1 + slope * (celsius - 27))
+        tau = tau_low if celsius < split_c else tau_high
+
+        def mean(end):
+            start = end - window
+            return final * (1 - tau * (math.exp(-start / tau) - math.exp(-end / tau)) / window)
+
+        hold = hold_start
+        for tries in range(1, hold_tries + 1):
+            drift = abs(mean(hold) - mean(hold / 2))
+            assert not 0.5 < drift / tolerance < 2, "stand-in too close to the settling limit"
+            if drift <= tolerance:
+                break
+            if tries < hold_tries:
+                hold *= 2
+        points.append((celsius, mean(hold), hold, drift <= tolerance))
+    return points
+
+
+@pytest.mark.parametrize("slope, tau_low, tau_high", [
+    ("1m", "0.1m", "0.45m"),    # hot end slow
+    ("-1m", "0.45m", "0.1m"),   # cold end slow
+    ("0.5m", "0.2m", "0.1m"),   # one rerun at the cold end
+])
+def test_temp_hold_extends_until_settled(tmp_path, slope, tau_low, tau_high):
+    figures, clean = run_case("temp_hold", tmp_path, {"slope": slope, "tau_low": tau_low, "tau_high": tau_high})
+    assert clean
+    to_si = lambda text: float(text.replace("m", "e-3"))
+    points = held_sweep(slope=to_si(slope), tau_low=to_si(tau_low), tau_high=to_si(tau_high))
+    for celsius, level, hold, _ in points:
+        assert figures[f"vref_mv_at_{celsius}"] == pytest.approx(1000 * level, abs=2e-3)
+        assert figures[f"hold_ms_at_{celsius}"] == pytest.approx(1000 * hold)
+    assert figures["hold_longest_ms"] == pytest.approx(1000 * max(hold for _, _, hold, _ in points))
+    levels = [level for _, level, _, _ in points]
+    expected = 1e6 * (max(levels) - min(levels)) / (sum(levels) / len(levels) * 70)
+    assert figures["tc_ppm"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_temp_hold_unsettled_point_gives_no_tc(tmp_path):
+    assert not all(settled for *_, settled in held_sweep(hold_tries=2))
+    figures, clean = run_case("temp_hold", tmp_path, {"hold_tries": 2})
+    assert not clean
+    assert "tc_ppm" not in figures
+
+
+@pytest.mark.parametrize("params", [{"hold_tries": 0}, {"hold_start": "0.5m"}])
+def test_temp_hold_garbled_settings_fail(tmp_path, params):
+    figures, clean = run_case("temp_hold", tmp_path, params)
+    assert not clean
+    assert "tc_ppm" not in figures
+
+
+def test_temp_hold_missing_setting_fails(tmp_path):
+    figures, clean = run_case("temp_hold", tmp_path, edit=lambda text: text.replace(".csparam hold_start", "* "))
+    assert not clean
+    assert "tc_ppm" not in figures

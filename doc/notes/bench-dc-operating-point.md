@@ -8,7 +8,7 @@ The first trim_steps deck swept the code with `.dc` from an `.op`. At tt it repo
 
 Every bench now takes its figures from transients that start from a discharged core, so the start-up circuit brings the loop to its working state as it does on silicon.
 
-- trim_steps, tc_trim and line drive the trim bus as a binary counter of pulse sources, one code every dwell, and read VREF at the end of each dwell (`benches/measure/count.ctl`).
-- tc_trim then holds the trimmed code and runs one short transient at each temperature.
+- trim_steps and line drive the trim bus as a binary counter of pulse sources, one code every dwell, and read VREF at the end of each dwell (`benches/measure/count.ctl`).
+- tc_trim trims with the FSM and the comparator, holds the code from the bench and runs one transient at each temperature, rerun longer until VREF has settled (design note on the trimmed TC read before VREF had settled).
 - line ramps VDDA from 1.4 to 1.8 V at 0.1 V/ms, far slower than VREF follows.
 - settle, startup_slow and vddd_late take their final value from a reference run in the same deck whose start is forced by a 50 nA pulse into the generator's gate node, so it does not depend on the start-up circuit that the run measures.
