@@ -7,9 +7,10 @@ endif
 
 .DEFAULT_GOAL := all
 
-# Layout, crossing and datasheet targets live beside their sources; LAYOUT_GDS lists what `build` draws.
+# Layout, crossing, screening and datasheet targets live beside their sources; LAYOUT_GDS lists what `build` draws.
 -include layout/layout.mk
 -include benches/crossings.mk
+-include benches/screen/screen.mk
 -include doc/datasheet.mk
 
 CELLS := ibaref_startup ibaref_generator ibaref_load ibaref_core ibaref_comparator ibaref_top

@@ -70,7 +70,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 
 `.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 14 minutes 2 seconds of wall time on 8 cores (commit 68dabba; 15 minutes 25 seconds on commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
 
-The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs.
+The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 
 `make netlists` renews the committed netlists in `spice/` from the schematics. Sign-off simulates `spice/` and checks that it equals a fresh netlist of the schematics.
 
