@@ -12,8 +12,10 @@ CASES = ROOT / "tests" / "cases" / "measure"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
-def run_case(name, tmp_path, params=None, edit=None):
-    """Runs a case deck with some .param values replaced; returns (figures, output)."""
+def run_case(name, tmp_path, params=None, edit=None, every=False):
+    """Runs a case deck with some .param values replaced; returns (figures, clean).
+
+    figures holds the last value printed under each name, or every value in print order with every=True."""
     text = (CASES / f"{name}.sp").read_text()
     for key, value in (params or {}).items():
         text, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value}", text, flags=re.M)
@@ -29,9 +31,13 @@ def run_case(name, tmp_path, params=None, edit=None):
         match = FIGURE.match(line.strip())
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                pass
+                continue
+            if every:
+                figures.setdefault(match.group(1), []).append(value)
+            else:
+                figures[match.group(1)] = value
     clean = result.returncode == 0 and "Error" not in output and "ERROR" not in output
     return figures, clean
 
@@ -236,3 +242,26 @@ def test_temp_hold_missing_setting_fails(tmp_path):
     figures, clean = run_case("temp_hold", tmp_path, edit=lambda text: text.replace(".csparam hold_start", "* "))
     assert not clean
     assert "tc_ppm" not in figures
+
+# SUPPLY DIPS
+@pytest.mark.parametrize("order", [0, 1])
+def test_dips_time_each_return_and_find_the_shallowest_collapse(tmp_path, order):
+    figures, _ = run_case("dips", tmp_path, {"order": order}, every=True)
+    assert figures["return_ms"] == pytest.approx([0.3, 0.5], abs=2e-3)
+    assert figures["started_pct"] == pytest.approx([125.0], rel=1e-3)
+    assert figures["unreturned_dips"] == [1]
+    assert figures["collapse_level_v"] == pytest.approx([0.5], abs=1e-3)
+    assert figures["hold_current_pct"] == pytest.approx([80.0, 5.0, 5.0], rel=1e-2)
+
+
+def test_dips_short_run_fails(tmp_path):
+    figures, clean = run_case("dips", tmp_path, {"short": 1})
+    assert not clean
+    assert "return_ms" not in figures
+    assert "unreturned_dips" not in figures
+
+
+def test_dips_without_core_current_fails(tmp_path):
+    figures, clean = run_case("dips", tmp_path, edit=lambda text: text.replace("let core_current = v(current)\n", ""))
+    assert not clean
+    assert "hold_current_pct" not in figures

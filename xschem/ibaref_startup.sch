@@ -11,7 +11,7 @@ C {devices/iopin.sym} -300 60 0 0 {name=p4 lab=NG}
 C {devices/iopin.sym} -300 80 0 0 {name=p5 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MK
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,9 +28,10 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDDA}
 T {MK, MKX: kick NG and X while KICK is low.
-W=0.42 L=8 starts the loop at ss, 0 C; at
-L=4 the kick latched the drawn core in the
-upper root at ff, 70 C, 1.8 V} -140 -340 0 0 0.2 0.2 {}
+W=0.42 L=8 starts the loop at ss, 0 C. MK is
+L=16 because MD starts KICK at VSS on every
+rise: at L=8 to 10 the kick latched the loop
+in its upper root at ff, 70 C, 1.8 V} -140 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MKX
 W=0.42
 L=8
@@ -114,3 +115,89 @@ T {MC: MOS capacitor, 192 um2. Below its threshold
 it is in depletion, so it takes this area to hold
 KICK under 0.2 V against the gates of MK, MKX
 and the drain of MS while VDDA ramps in 10 us} 360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MD
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l21 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {MD: discharges KICK to VSS while ARM is up
+after each rise of VDDA, so a supply dip of
+100 us is followed by a full kick. About 8 times
+MA's current at W/L 8 against 1} -140 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=CA
+W=16
+L=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l25 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l26 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l27 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l28 sig_type=std_logic lab=VDDA}
+T {CA: PMOS capacitor, 128 um2, about 1.1 pF
+in inversion. Couples each rise of VDDA onto
+ARM; held in inversion by ARM near VSS} 360 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MA
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l29 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l30 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {MA: diode that takes CA's coupled current,
+so ARM decays after the edge and MD's current
+falls as n VT CA / t: under 1 nA after 1 ms} -140 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=MB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l33 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {MB: off device. A fall of VDDA pulls ARM below
+VSS; MB returns it to about -0.25 V during a
+100 us dip, so the next rise lifts ARM past MD's
+threshold} 360 500 0 0 0.2 0.2 {}

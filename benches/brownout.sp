@@ -1,0 +1,31 @@
+* IBAREF return after VDDA dips
+.include spice/ibaref_top.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/nominal.spice
+.param vdd_ramp = 10u vddd_delay = 0
+.include benches/supplies.spice
+.include benches/loads.spice
+.include benches/trim_drive.spice
+
+* DIPS
+* After 5 ms from a discharged core, VDDA falls in 10 us to 1.0, 0.8, 0.7, 0.6, 0.5 and 0 V in turn,
+* holds each for 100 us and rises back in 10 us, one dip every 3.5 ms. VDDD stays up. The dips run
+* from shallow to deep, so the first that collapses the loop is the shallowest of the ladder.
+.csparam vdd_run = {vdd}
+.control
+set num_threads=1
+setplot const
+let dip_first = 5m
+let dip_period = 3.5m
+let dip_count = 6
+let dip_edge = 10u
+let dip_hold = 100u
+let vnominal = 0
+alter @vdda[pwl] = [ 0 0 10u $&vdd_run 5m $&vdd_run 5.01m 1.0 5.11m 1.0 5.12m $&vdd_run 8.5m $&vdd_run 8.51m 0.8 8.61m 0.8 8.62m $&vdd_run 12m $&vdd_run 12.01m 0.7 12.11m 0.7 12.12m $&vdd_run 15.5m $&vdd_run 15.51m 0.6 15.61m 0.6 15.62m $&vdd_run 19m $&vdd_run 19.01m 0.5 19.11m 0.5 19.12m $&vdd_run 22.5m $&vdd_run 22.51m 0 22.61m 0 22.62m $&vdd_run ]
+save vref vdda vtarget_src i(vdda)
+tran 2u 26m uic
+let vnominal = v(vtarget_src)[0]
+let core_current = -i(vdda)
+.endc
+.include benches/measure/dips.ctl
+.end
