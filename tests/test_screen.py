@@ -125,3 +125,12 @@ def test_unknown_key_or_body_fails():
         Core.from_table({"m9_w": 3})
     with pytest.raises(ValueError):
         Core.from_table({"top_body": "VDDA"})
+
+
+def test_m8_series_stack_chains_its_midpoints():
+    text = core_netlist(Core(m8_w=24, m8_series=2), "")
+    assert "XM8_0 VREF X M8MID1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=24" in text
+    assert "XM8_1 M8MID1 X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=24" in text
+    assert "XM8 " not in text
+    with pytest.raises(ValueError):
+        Core.from_table({"m8_series": 0})

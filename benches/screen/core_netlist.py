@@ -22,6 +22,7 @@ class Core:
     copies: int = 8
     m8_w: float = 12
     m8_l: float = 20
+    m8_series: int = 1
     unit_w: float = 0.5
     unit_l: float = 20
     stack: int = 2
@@ -41,8 +42,8 @@ class Core:
                 raise ValueError(f"body terminal {body} is not one of {sorted(BODY_CHOICES)}")
         if core.m3_body not in {"VSS", "VREF", "X", "MID"}:
             raise ValueError(f"M3 body {core.m3_body} is not VSS, VREF, X or MID")
-        if core.stack < 1 or core.m2_series < 1 or core.copies < 1:
-            raise ValueError("stack, m2_series and copies must be at least 1")
+        if core.stack < 1 or core.m2_series < 1 or core.m8_series < 1 or core.copies < 1:
+            raise ValueError("stack, m2_series, m8_series and copies must be at least 1")
         return core
 
 
@@ -86,7 +87,10 @@ def load(core):
     lines = [".subckt ibaref_load VDDA VSS PB NM X TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5_N VREF"]
     for k in range(core.copies):
         lines.append(fet(f"MP6_{k}", "p", "X", "PB", "VDDA", "VDDA", core.mirror_w, core.mirror_l))
-    lines.append(fet("M8", "hv", "VREF", "X", "VSS", "VSS", core.m8_w, core.m8_l))
+    nodes = ["VREF"] + [f"M8MID{k}" for k in range(1, core.m8_series)] + ["VSS"]
+    for k in range(core.m8_series):
+        name = "M8" if core.m8_series == 1 else f"M8_{k}"
+        lines.append(fet(name, "hv", nodes[k], "X", nodes[k + 1], "VSS", core.m8_w, core.m8_l))
 
     # Each segment's units share their stack nodes, as in the drawn load.
     for k in range(core.base):

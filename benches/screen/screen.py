@@ -257,7 +257,7 @@ def node_capacitance(core):
         "NG": COX_THIN * core.m3_w * core.m3_l + core.m2_series * COX_THICK * core.m2_w * core.m2_l
         + junction(core.mirror_w) + junction(core.m3_w) + junction(0.42),
         "NM": COX_THIN * core.m1_w * core.m1_l + 6 * COX_THIN * 0.42 * 8 + junction(core.m3_w) + junction(core.m2_w),
-        "X": COX_THICK * core.m8_w * core.m8_l + units * unit_gate + core.copies * junction(core.mirror_w)
+        "X": core.m8_series * COX_THICK * core.m8_w * core.m8_l + units * unit_gate + core.copies * junction(core.mirror_w)
         + load_units * junction(core.unit_w) + junction(0.42) + wells["X"],
         "VREF": NEXT_STAGE + junction(core.m8_w) + core.base * junction(core.unit_w) + 6 * junction(1) + wells["VREF"],
     }
