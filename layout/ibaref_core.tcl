@@ -1,19 +1,27 @@
 # SIZES
-# Finger width and length in um. The mirror devices (MP4, MP5, MP6_*, MS), M1, M3 and the kick
-# capacitor MC are four fingers each, so W = 4 x finger for them; every other device is one finger.
+# Finger width and length in um. The mirror devices (MP4, MP5, MP6_*, MS), M1, M3, the kick
+# capacitor MC and the arming capacitor CA are four fingers each, so W = 4 x finger for them; every
+# other device is one finger. The start-up kinds need no matching: kick is MK (NG) at L=16 and
+# kickx is MKX (X) at L=8; armcap (CA), discharge (MD), armdiode (MA) and armbleed (MB) arm and
+# discharge KICK, each drawn alone at its own size.
 array set size {
-    mirror   {pfet_01v8 4 8}
-    kick     {pfet_01v8 0.42 8}
-    invp     {pfet_01v8 0.42 8}
-    nvpair   {nfet_01v8 12 8}
-    genhv    {nfet_g5v0d10v5 4 16}
-    loadhv   {nfet_g5v0d10v5 12 20}
-    unit     {nfet_01v8 0.5 20}
-    bleed    {nfet_01v8 2 0.5}
-    kickcap  {nfet_01v8 4 12}
-    switch   {nfet_01v8 1 0.5}
-    invn     {nfet_01v8 0.42 1}
-    pulldown {nfet_01v8 0.42 8}
+    mirror    {pfet_01v8 4 8}
+    kick      {pfet_01v8 0.42 16}
+    kickx     {pfet_01v8 0.42 8}
+    invp      {pfet_01v8 0.42 8}
+    nvpair    {nfet_01v8 12 8}
+    genhv     {nfet_g5v0d10v5 4 16}
+    loadhv    {nfet_g5v0d10v5 12 20}
+    unit      {nfet_01v8 0.5 20}
+    bleed     {nfet_01v8 2 0.5}
+    kickcap   {nfet_01v8 4 12}
+    armcap    {pfet_01v8 4 8}
+    discharge {nfet_01v8 4 0.5}
+    armdiode  {nfet_01v8 1 1}
+    armbleed  {nfet_01v8 1 0.5}
+    switch    {nfet_01v8 1 0.5}
+    invn      {nfet_01v8 0.42 1}
+    pulldown  {nfet_01v8 0.42 8}
 }
 
 # Mirror array, four rows of five two-finger units. MP4 and MP5 sit cross-coupled about the
@@ -29,7 +37,7 @@ array set drain {MP4 PB MP5 NG MP6 X}
 set track_pitch 0.5
 set unit_pitch_x 41.2
 set unit_pitch_y 1.28
-set trunks {PB NG NM X KICK T5 TRIM5_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF}
+set trunks {PB NG NM X KICK T5 TRIM5_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF ARM}
 set ports {VDDA VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5_N VREF}
 
 # HELPERS
@@ -117,6 +125,7 @@ proc place_row {row spec ytop} {
         device $row $kind $nf $x $ytop $columns $gates
         set x [expr {$x + [halfwidth $kind $nf]}]
     }
+    set ::xend($row) $x
 }
 
 proc row_nets {pins} {lsort -unique [lmap p $pins {lindex $p 2}]}
@@ -324,9 +333,12 @@ set spec(P0) [mirror_row 0]
 set spec(P1) [mirror_row 1]
 set spec(P2) [mirror_row 2]
 set spec(P3) [mirror_row 3]
+# CA beside the kick devices in the nwell, gate on ARM and every other terminal on VDDA: a
+# capacitor, start-up only, no matching needed.
 set spec(PS) {
     {kick 1 {NG VDDA} KICK 1.0}
-    {kick 1 {X VDDA} KICK 1.0}
+    {kickx 1 {X VDDA} KICK 1.0}
+    {armcap 4 {VDDA VDDA VDDA VDDA VDDA} {ARM ARM ARM ARM} 1.0}
     {invp 1 {T5 VDDA} TRIM5_N 1.0}
 }
 # M1 and M3 interdigitated ABBA. M2 and M8 side by side, same orientation, in one HVI region.
@@ -338,6 +350,7 @@ set spec(N1) {
     {genhv 1 {NM VSS} NG 3.0}
     {loadhv 1 {VREF VSS} X 0.8}
 }
+# MD, MA and MB after the kick capacitor MC: start-up only, no matching needed.
 set spec(N2) {
     {pulldown 1 {TRIM0 VSS} NM 0}
     {pulldown 1 {TRIM1 VSS} NM 0.8}
@@ -354,6 +367,9 @@ set spec(N2) {
     {switch 1 {SEG5 VREF} T5 0.8}
     {bleed 1 {KICK VSS} VSS 0.8}
     {kickcap 4 {VSS VSS VSS VSS VSS} {KICK KICK KICK KICK} 0.8}
+    {discharge 1 {KICK VSS} ARM 0.8}
+    {armdiode 1 {ARM VSS} ARM 0.8}
+    {armbleed 1 {ARM VSS} VSS 0.8}
 }
 
 # DRAW
@@ -366,8 +382,6 @@ set i 0
 foreach net $trunks {set tie($net) [list [expr {$xtrunk0 - 0.7 * $i}] trunk]; incr i}
 set xouter [expr {$xtrunk0 - 0.7 * $i - 0.6}]
 set xnwell 0.3
-set xright 131.0
-set jumper_x 126.5
 set tie(VDDA) [list $xnwell ring]
 set tie(VSS) [list $xouter ring]
 
@@ -390,6 +404,10 @@ foreach r $rows {
     set y [expr {$ytop($r) - [row_depth $spec($r)]}]
     set above $r
 }
+# The m1 jumpers and the right side of the p-tap ring keep their distance from the widest row.
+set xrows [tcl::mathfunc::max {*}[lmap r $rows {set xend($r)}]]
+set jumper_x [expr {$xrows + 3.73}]
+set xright [expr {$jumper_x + 4.5}]
 
 set above ""
 set y [expr {$ytop_nwell - 0.6}]
