@@ -78,9 +78,9 @@ The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.
 
 `signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner. Two model rows hold the model's ready low while the core's VREF is still outside 1% of its settled value, and the model's VREF at code 32 within 1 mV of the core from 0 to 70 C, at temperatures that the fit does not use.
 
-Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
+Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), the discharge device MD left out of the schematic and the layout (brownout_return), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
 
-`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic.
+`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic. Because that configuration still lists a schematic, signoff labels its rows "met on the schematic", although the core in every one of them is the extracted layout.
 
 While designing, one bench at one corner is run with `signoff sim signoff/ibaref.toml BENCH --corner tt`.
 

@@ -24,5 +24,7 @@ The kick devices MK and MKX are PMOS with their gates on KICK, which MC holds lo
 
 ## Fix
 
-- The model's t_delay is the longest of the 10 us ramp, the brown-out return and the slow ramp's lag, each over 0, 27 and 70 C, so the model is not ready before the core after a brown-out. At ss_cold it is 2.56 ms, set by the brown-out at 0 C.
-- The circuit is unchanged. A path that discharges KICK when VDDA collapses would give the restart the strength of a discharged start.
+- KICK is discharged to VSS by MD (nfet_01v8 W=4 L=0.5), whose gate ARM is coupled to VDDA by CA (pfet_01v8 W=16 L=8, four fingers, about 1.1 pF) and returned to VSS by MA (diode, W=1 L=1) and MB (W=1 L=0.5, gate on VSS). Each rise of VDDA lifts ARM for a fraction of a millisecond, so KICK starts every rise near VSS and the kick is as strong as on a discharged start. In steady state ARM decays towards VSS and MD carries only leakage.
+- With KICK at VSS on every rise, MK at L=8 latched the loop in its upper root at ff, 70 C, 1.8 V, so MK is now L=16. MKX keeps L=8.
+- The brownout bench dips VDDA to 1.0, 0.8, 0.7, 0.6, 0.5 and 0 V for 100 us with 10 us edges, and project rows hold the return into 1% to 2 ms at every corner. On the extracted core of this fix (`signoff sim signoff/ibaref.toml brownout --corner CORNER`, commit b126b93 with the layout of f0c66fe) the longest return is 1.54 ms at ss_cold, 0.19 ms at tt and 0.04 ms at ff_hot, no dip is left unreturned, and the shallowest dip that collapses the loop is 0.7 V at every corner. The same bench on a copy without MD gives 2.81 ms and one unreturned dip at ss_cold.
+- The model's t_delay still takes the brown-out return into its longest delay, now from the faster core.
