@@ -33,12 +33,10 @@ define datasheet_printed
 endef
 
 # TRIMMED TC
-# tc_trim at every corner and supply without mismatch. With --samples 0 no row is judged, so
-# signoff's exit status covers the runs alone.
+# tc_trim at every corner and supply without mismatch. The corner TC rows are judged on these
+# runs and may be missed.
 datasheet-tc:
-	@mkdir -p $(DATASHEET_DIR)
-	set -o pipefail; $(DATASHEET_SIM) tc_trim --corner $(DATASHEET_CORNERS) --samples 0 \
-	    --at vdd=$(DATASHEET_SUPPLIES) --out $(DATASHEET_DIR)/tc 2>&1 | tee $(DATASHEET_DIR)/tc.log
+	$(call datasheet_recorded,tc,tc_trim --corner $(DATASHEET_CORNERS) --samples 0 --at vdd=$(DATASHEET_SUPPLIES),tc_trimmed_ss_cold)
 	$(call datasheet_printed,tc,tc_trim,tc_ppm,9)
 
 # The same 10 mismatch samples that CI runs at tt, here at the two other corners.

@@ -4,6 +4,9 @@
 # other device is one finger. The start-up kinds need no matching: kick is MK (NG) at L=16 and
 # kickx is MKX (X) at L=8; armcap (CA), discharge (MD), armdiode (MA) and armbleed (MB) arm and
 # discharge KICK, each drawn alone at its own size.
+# A resize must not raise the C/I of a slow node at ss, 0 C, 1.4 V above these sizes' own figures
+# from the screening deck's estimate: PB 25.5, NG 6.8, NM 6.7, X 4.22 and VREF 0.50 ms. Settling
+# at ss_cold has only a quarter of its 2 ms to spare.
 array set size {
     mirror    {pfet_01v8 4 8}
     kick      {pfet_01v8 0.42 16}

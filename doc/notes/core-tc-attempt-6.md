@@ -17,7 +17,7 @@ A scratch deck of the second attempt's schematic, run directly in ngspice outsid
 | M7 stacks | 0.376 | 0.092 | 0.035 |
 | MP6 copies | 0.126 | 0.183 | 0.023 |
 
-The root sum is 0.40 mV of tilt over 0 to 70 C, about 25 ppm/C at 224 mV. One code step is 0.525 mV at code 32 and changes the tilt by 0.246 mV. M2 and M8 carry three quarters of the variance. With a nominal die at 165 to 180 ppm/C, three sigma lands near 240 ppm/C, while the 30 CI runs reach 205.8 ppm/C, which fits a sample set of that size.
+The root sum is 0.40 mV of tilt over 0 to 70 C, about 25 ppm/C at 224 mV. One code step is 0.525 mV at code 32 and changes the tilt by 0.246 mV. M2 and M8 carry three quarters of the variance. On a bow that is nearly symmetric about 25 C a tilt widens the box by about half its size, so one sigma adds about 13 ppm/C to the box TC. The 30 CI runs reach 26 ppm/C above the nominal die's 179.6 ppm/C, about two sigma, and three sigma would put a run near 218 ppm/C. A worst run under 160 ppm/C with today's mismatch needs a nominal die under about 120 ppm/C.
 
 ## Area at the same W/L
 
@@ -40,4 +40,4 @@ The upper device of each stack has its source above VSS and its body on VSS, so 
 
 ## Result
 
-Gate area cannot be bought at the same W/L on this kit without the series body effect, which costs more curvature than the mismatch that it removes. The core keeps its sizes, and the trimmed-TC row stays open with this analysis. A parallel array of shorter devices keeps W/L only at a lower L, where the slope factor and the curvature change again, and it has not been screened.
+Gate area cannot be bought at the same W/L on this kit without the series body effect, which costs more curvature than the mismatch that it removes. Devices in parallel give a gate area of (W/L)·L² at a given W/L, so M8 at L=20 is already at its largest, and M2 can grow only by (20/16)², which is the screened m2_w5_l20 (187.7 ppm/C at tt). The core keeps its sizes, and the trimmed-TC row stays open with this analysis.
