@@ -14,8 +14,8 @@ spec.loader.exec_module(plots)
 PROCESS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
 
 
-def trimmed(temp):
-    return 0.2240 + 2e-5 * (temp - 27) - 2e-7 * (temp - 35) ** 2
+def settled(temp):
+    return 224.0 - 0.001 * (temp - 27) ** 2
 
 
 def case(name, tmp_path, edit=None, folder="run"):
@@ -36,46 +36,87 @@ def retitle(text, corner, vdd, temp):
 def test_trimmed_sweep_reads_known_log(tmp_path):
     sweep = plots.read_trimmed_sweep(case("tc_trim", tmp_path))
     assert sweep.run.corner == "tt" and sweep.run.vdd == 1.5 and sweep.run.sample == 0
-    assert sweep.code == 48
-    assert sweep.vref_code[0] == pytest.approx(0.2) and sweep.vref_code[32] == pytest.approx(0.2160 + 2e-6 * 32 * 31)
+    assert sweep.code == 45
+    assert sweep.search_mv == pytest.approx(224.012, abs=1e-9)
     assert sweep.temps == [5.0 * step for step in range(15)]
-    assert sweep.vref[0] == pytest.approx(trimmed(0), abs=1e-9)
-    assert sweep.vref[-1] == pytest.approx(trimmed(70), abs=1e-9)
-    values = [trimmed(5 * step) for step in range(15)]
-    expected = 1e6 * (trimmed(70) - trimmed(0)) / (sum(values) / 15 * 70)
-    assert sweep.tc_ppm == pytest.approx(expected, rel=1e-4)
-    assert sweep.tc_ppm == pytest.approx(89.26, abs=0.01)
+    assert sweep.vref_mv == pytest.approx([settled(5 * step) for step in range(15)], abs=1e-9)
+    assert (sweep.vref_mv[0], sweep.vref_mv[5], sweep.vref_mv[-1]) == pytest.approx((223.271, 223.996, 222.151), abs=1e-9)
+    values = [settled(5 * step) for step in range(15)]
+    expected = 1e6 * (settled(25) - settled(70)) / (sum(values) / 15 * 70)
+    assert sweep.tc_ppm == pytest.approx(expected, rel=1e-5)
+    assert sweep.tc_ppm == pytest.approx(117.945, abs=0.001)
 
 
-def drop_sweep_line(text):
-    lines = text.splitlines(keepends=True)
-    last = max(index for index, line in enumerate(lines) if line.startswith("vref_at"))
-    return "".join(lines[:last] + lines[last + 1:])
+def test_trimmed_sweep_allows_echo_rounding(tmp_path):
+    sweep = plots.read_trimmed_sweep(case("tc_trim", tmp_path, lambda text: text.replace("tc_ppm = 117.945", "tc_ppm = 117.99")))
+    assert sweep.tc_ppm == 117.99
 
 
-def swap_temperatures(text):
-    return text.replace("TEMP = 5.000000", "TEMP = X").replace("TEMP = 10.000000", "TEMP = 5.000000").replace("TEMP = X", "TEMP = 10.000000")
+def hold_block(temp):
+    return re.compile(rf"Doing analysis at TEMP = {temp}\.000000.*?hold_ms_at_{temp} = \d+\n", re.S)
+
+
+def drop_temperature(text):
+    return hold_block(35).sub("", text)
+
+
+def swap_blocks(text):
+    first, second = hold_block(20).search(text).group(0), hold_block(25).search(text).group(0)
+    return text.replace(first, "FIRST").replace(second, first).replace("FIRST", second)
+
+
+def swap_labels(text):
+    return text.replace("vref_mv_at_5 =", "SWAPPED").replace("vref_mv_at_10 =", "vref_mv_at_5 =").replace("SWAPPED", "vref_mv_at_10 =")
+
+
+def search_not_done(text):
+    head = text[:text.index("trim_code = 45\n")].replace("done = 1", "done = 0")
+    return head + "DONE is low: the search did not finish\ntrim_code = 45\nno TC: DONE is low after the search\n"
 
 
 @pytest.mark.parametrize("edit", [
-    drop_sweep_line,
-    swap_temperatures,
-    lambda text: text.replace("tc_ppm = 89.2591", "tc_ppm = 178.518"),
-    lambda text: text.replace("tc_ppm = 89.2591\n", ""),
-    lambda text: text.replace("trim_code = 48\n", ""),
-    lambda text: text.replace("trim_code = 48\n", "trim_code = 48\ntrim_code = 47\n"),
-    lambda text: text.replace("2.246150e-01", "nan", 1),
+    search_not_done,
+    lambda text: text.replace("done = 1\n", "done = 0\n"),
+    lambda text: text.replace("fail = 0\n", "fail = 1\n"),
+    lambda text: text.replace("done = 1\n", ""),
+    lambda text: text.replace("vref_mv = 224.012\n", ""),
+    lambda text: text.replace("trim_code = 45\n", ""),
+    lambda text: text.replace("trim_code = 45\n", "trim_code = 45\ntrim_code = 45\n"),
+    lambda text: text.replace("trim_code = 45\n", "trim_code = 44\n"),
+    lambda text: text.replace("trim_code = 45", "trim_code = forty-five"),
+    drop_temperature,
+    lambda text: text.replace("vref_mv_at_35 = 223.936\n", ""),
+    lambda text: text.replace("vref_mv_at_35 = 223.936\n", "vref_mv_at_35 = 223.936\nvref_mv_at_35 = 223.936\n"),
+    swap_blocks,
+    swap_labels,
+    lambda text: text.replace("TEMP = 40.000000", "TEMP = 45.000000"),
+    lambda text: text.replace("vref_mv_at_35 = 223.936", "vref_mv_at_35 = 223.9.36"),
+    lambda text: text.replace("vref_mv_at_35 = 223.936", "vref_mv_at_35 = nan"),
+    lambda text: text.replace("vref_mv_at_35 = 223.936", "vref_mv_at_35 ="),
+    lambda text: text.replace("tc_ppm = 117.945", "tc_ppm = 235.89"),
+    lambda text: text.replace("tc_ppm = 117.945", "tc_ppm = 118.045"),
+    lambda text: text.replace("vref_mv_at_70 = 222.151", "vref_mv_at_70 = 222.051"),
+    lambda text: text.replace("tc_ppm = 117.945\n", ""),
     lambda text: re.sub(r"^Circuit: .*$", "", text, flags=re.M),
     lambda text: text.replace("run at tt,", "run at nokit,"),
-], ids=["sweep line lost", "temperatures swapped", "tc doubled", "no tc", "no code", "code twice", "nan", "no title", "unknown process"])
+], ids=["search not done", "done low", "fail high", "no done", "no search vref", "no code", "code twice", "code against search",
+        "code garbled", "temperature lost", "value lost", "value twice", "holds swapped", "labels swapped", "hold at other temperature",
+        "value garbled", "nan", "value empty", "tc doubled", "tc off", "extreme off", "no tc", "no title", "unknown process"])
 def test_trimmed_sweep_garbled_fails(tmp_path, edit):
     with pytest.raises(plots.LogError):
         plots.read_trimmed_sweep(case("tc_trim", tmp_path, edit))
 
 
-def test_trimmed_sweep_short_count_fails(tmp_path):
-    edit = lambda text: text.replace("vref_at             =  2.000000e-01", "vref_lost           =  2.000000e-01")
-    with pytest.raises(plots.LogError, match="63 code values"):
+@pytest.mark.parametrize("edit, message", [
+    (search_not_done, "done = 0 and fail = 0, so there is no TC"),
+    (lambda text: text.replace("trim_code = 45\n", "trim_code = 45\ntrim_code = 45\n"), "2 trim_code lines"),
+    (lambda text: text.replace("trim_code = 45\n", ""), "0 trim_code lines"),
+    (drop_temperature, r"settled values at \[0\.0, 5\.0, 10\.0, 15\.0, 20\.0, 25\.0, 30\.0, 40\.0"),
+    (lambda text: text.replace("vref_mv_at_35 = 223.936", "vref_mv_at_35 ="), "garbled line"),
+    (lambda text: text.replace("tc_ppm = 117.945", "tc_ppm = 235.89"), "against 117.94"),
+], ids=["search not done", "code twice", "no code", "temperature lost", "value empty", "tc doubled"])
+def test_trimmed_sweep_failure_names_the_cause(tmp_path, edit, message):
+    with pytest.raises(plots.LogError, match=message):
         plots.read_trimmed_sweep(case("tc_trim", tmp_path, edit))
 
 
@@ -124,7 +165,7 @@ def test_current_garbled_fails(tmp_path, edit):
 
 # WORST AND SPREAD
 def sweep_with(tc, sample, corner="ss_cold", vdd=1.4):
-    return plots.TrimmedSweep(plots.Run(Path("run.log"), corner, vdd, 27, sample), 32, [], [], [], tc)
+    return plots.TrimmedSweep(plots.Run(Path("run.log"), corner, vdd, 27, sample), 32, 224.0, [], [], tc)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -171,7 +212,8 @@ def runs_tree(root):
             put(root / f"tc/spec/tc_trim/{corner}_vdd_{vdd}", retitle(tc_text, corner, vdd, 27))
             if corner != "tt":
                 for sample in (1, 2):
-                    put(root / f"tc_mismatch/spec/tc_trim/{corner}_vdd_{vdd}_sample_{sample}", retitle(tc_text, corner, vdd, 27))
+                    searched = retitle(tc_text, corner, vdd, 27).replace("vref_mv = 224.012", f"vref_mv = {(223.7, 224.1)[sample % 2]}")
+                    put(root / f"tc_mismatch/spec/tc_trim/{corner}_vdd_{vdd}_sample_{sample}", searched)
         put(root / f"steps/spec/trim_steps/{corner}", retitle(steps_text, corner, plots.CORNER_SUPPLY[corner], 27))
         for temp in (0, 27, 70):
             put(root / f"current_{corner}/spec/supply_current/{corner}_temp_{temp}", retitle(current_text, corner, plots.CORNER_SUPPLY[corner], temp))
@@ -190,7 +232,9 @@ def test_script_writes_the_plots(tmp_path, capsys):
         assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     printed = capsys.readouterr().out
     assert "tt, 3 mismatch samples: 221.00 to 226.00 mV" in printed
-    assert "ss_cold 1.4 V: 2 samples, tc_ppm 89.3 to 89.3" in printed
+    assert "ss_cold 1.4 V: 2 samples, tc_ppm 117.9 to 117.9" in printed
+    assert "ss_cold after the search at 27 C and 1.5 V, 2 samples: 223.70 to 224.10 mV" in printed
+    assert "tt 1.5 V: code 45, tc_ppm 117.9, VREF 222.15 to 224.00 mV, 224.01 mV after the search" in printed
 
 
 @pytest.mark.parametrize("lost", ["steps/spec/trim_steps/ff_hot", "current_ss_cold/spec/supply_current/ss_cold_temp_70",
@@ -202,8 +246,9 @@ def test_script_fails_on_a_lost_run(tmp_path, lost):
     assert not (tmp_path / "img" / "datasheet_core_current.png").exists()
 
 
-def test_script_fails_on_a_garbled_run(tmp_path):
+@pytest.mark.parametrize("old, new", [("trim_code = 45", "trim_code = forty-five"), ("done = 1", "done = 0")])
+def test_script_fails_on_a_garbled_run(tmp_path, old, new):
     runs_tree(tmp_path / "runs")
     log = tmp_path / "runs" / "tc_mismatch/spec/tc_trim/ff_hot_vdd_1.8_sample_2/run.log"
-    log.write_text(log.read_text().replace("trim_code = 48", "trim_code = forty-eight"))
+    log.write_text(log.read_text().replace(old, new))
     assert plots.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "img")]) == 1

@@ -31,6 +31,7 @@ TITLE = re.compile(r"^Circuit: \* run at (\w+), ([0-9.]+) v, (-?[0-9.]+) c\b", r
 MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s+(?:from|at)=")
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (-?[0-9.eE+]+)")
+SETTLED = re.compile(r"^vref_mv_at_(-?\d+) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
@@ -52,9 +53,9 @@ class Run:
 class TrimmedSweep:
     run: Run
     code: int
-    vref_code: list
+    search_mv: float  # VREF at the end of the search, 1.5 V and 27 C
     temps: list
-    vref: list
+    vref_mv: list
     tc_ppm: float
 
 
@@ -105,11 +106,29 @@ def box_tc(vref, span=SPAN):
     return 1e6 * (max(vref) - min(vref)) / (statistics.fmean(vref) * span)
 
 
+def rounding(value):
+    """Largest error of a value that ngspice's echo printed to six significant digits."""
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - 5) if value else 0.0
+
+
 def read_trimmed_sweep(log):
-    """tc_trim: VREF at each code at 27 C, the code found, then VREF at each temperature step."""
+    """tc_trim: the code the FSM found at 1.5 V and 27 C, then the settled VREF at each temperature."""
     run, lines = read_run(log)
-    vref_code, temps, vref = [], [], []
-    code = None
+    if figure(run, "done") != 1 or figure(run, "fail") != 0:
+        raise LogError(f"{run.log}: search ended with done = {run.figures['done']:g} and fail = {run.figures['fail']:g}, so there is no TC")
+    search_mv = figure(run, "vref_mv")
+
+    codes = [line for line in lines if line.strip().startswith("trim_code")]
+    if len(codes) != 1:
+        raise LogError(f"{run.log}: {len(codes)} trim_code lines, not 1")
+    code = figure(run, "trim_code")
+    if code != figure(run, "code") or code not in range(CODES):
+        raise LogError(f"{run.log}: trim_code {code:g} against code {run.figures['code']:g} from the search")
+    code = int(code)
+
+    # Only the vref_mv_at lines are settled values. A hold that had to be rerun leaves its own
+    # vref_half and vref_end lines, which are skipped.
+    temps, vref_mv = [], []
     temperature = None
     for line in lines:
         line = line.strip()
@@ -117,31 +136,27 @@ def read_trimmed_sweep(log):
         if analysis:
             temperature = number(analysis.group(1), run.log)
             continue
-        if line.startswith("trim_code"):
-            if code is not None:
-                raise LogError(f"{run.log}: trim_code printed twice")
-            code = int(figure(run, "trim_code"))
+        if not line.startswith("vref_mv_at"):
             continue
-        measure = MEASURE.match(line)
-        if measure and measure.group(1) == "vref_at":
-            value = number(measure.group(2), run.log)
-            if code is None:
-                vref_code.append(value)
-            else:
-                temps.append(temperature)
-                vref.append(value)
-    if code is None:
-        raise LogError(f"{run.log}: no trim_code line")
-    if len(vref_code) != CODES:
-        raise LogError(f"{run.log}: {len(vref_code)} code values before the search, not {CODES}")
+        settled = SETTLED.match(line)
+        if not settled:
+            raise LogError(f"{run.log}: garbled line '{line}'")
+        temp = number(settled.group(1), run.log)
+        if temp != temperature:
+            raise LogError(f"{run.log}: vref_mv_at_{settled.group(1)} follows a hold at {temperature} C")
+        temps.append(temp)
+        vref_mv.append(number(settled.group(2), run.log))
     if temps != SWEEP_TEMPERATURES:
-        raise LogError(f"{run.log}: temperature steps {temps}, not 0 to 70 C in steps of 5 C")
+        raise LogError(f"{run.log}: settled values at {temps} C, not 0 to 70 C in steps of 5 C")
     tc_ppm = figure(run, "tc_ppm")
 
-    # The printed TC must be the box TC of the values read, so a lost or reordered line shows.
-    if not math.isclose(tc_ppm, box_tc(vref), rel_tol=1e-3, abs_tol=0.01):
-        raise LogError(f"{run.log}: tc_ppm {tc_ppm} against {box_tc(vref):.6g} from its own sweep")
-    return TrimmedSweep(run, code, vref_code, temps, vref, tc_ppm)
+    # The printed TC must be the box TC of the values read, so an altered value shows. The bench
+    # echoes every figure to six digits, and the check allows for that rounding and no more.
+    expected = box_tc(vref_mv)
+    allowed = 1e6 * (rounding(max(vref_mv)) + rounding(min(vref_mv))) / (statistics.fmean(vref_mv) * SPAN) + rounding(tc_ppm)
+    if not math.isclose(tc_ppm, expected, rel_tol=1e-6, abs_tol=allowed):
+        raise LogError(f"{run.log}: tc_ppm {tc_ppm} against {expected:.6g} from its own values")
+    return TrimmedSweep(run, code, search_mv, temps, vref_mv, tc_ppm)
 
 
 def read_code_sweep(log):
@@ -237,7 +252,7 @@ def plot_trimmed(sweeps, path):
     figure_, axes = new_axes("trimmed VREF (mV)")
     for corner, sweep in sweeps.items():
         label = f"{corner}, {sweep.run.vdd:g} V, code {sweep.code}, {sweep.tc_ppm:.0f} ppm/C"
-        axes.plot(sweep.temps, [1000 * value for value in sweep.vref], "o-", markersize=3, color=COLOURS[corner], label=label)
+        axes.plot(sweep.temps, sweep.vref_mv, "o-", markersize=3, color=COLOURS[corner], label=label)
     axes.set_xlabel("temperature (C)")
     axes.legend(fontsize=7)
     return save(figure_, path)
@@ -270,9 +285,8 @@ def summarize(trimmed, mismatch, codes, currents, spread_corners, spread_samples
     lines = ["TRIMMED TC, NO MISMATCH (tc_trim)"]
     for sweep in sorted(trimmed, key=lambda sweep: (list(CORNER_SUPPLY).index(sweep.run.corner), sweep.run.vdd)):
         lines.append(f"{sweep.run.corner} {sweep.run.vdd:g} V: code {sweep.code}, tc_ppm {sweep.tc_ppm:.1f}, "
-                     f"VREF {1000 * min(sweep.vref):.2f} to {1000 * max(sweep.vref):.2f} mV, "
-                     f"codes 0, 32, 63 at 27 C and 1.5 V {1000 * sweep.vref_code[0]:.2f}, "
-                     f"{1000 * sweep.vref_code[32]:.2f}, {1000 * sweep.vref_code[63]:.2f} mV")
+                     f"VREF {min(sweep.vref_mv):.2f} to {max(sweep.vref_mv):.2f} mV, "
+                     f"{sweep.search_mv:.2f} mV after the search at 27 C and 1.5 V")
     lines.append("TRIMMED TC, MISMATCH (tc_trim)")
     for corner, found in by_corner(mismatch, corners=MISMATCH_CORNERS).items():
         for vdd in sorted({sweep.run.vdd for sweep in found}):
@@ -283,9 +297,9 @@ def summarize(trimmed, mismatch, codes, currents, spread_corners, spread_samples
             lines.append(f"{corner} {vdd:g} V: {len(group)} samples, tc_ppm {low:.1f} to {high:.1f} "
                          f"(worst sample {worst.run.sample}), {over} above {TC_LIMIT:g}, codes "
                          f"{min(sweep.code for sweep in group)} to {max(sweep.code for sweep in group)}")
-        codes32 = {sweep.run.sample: sweep.vref_code[32] for sweep in found}
-        low, high, mean, sigma = spread([1000 * value for value in codes32.values()])
-        lines.append(f"{corner} code 32 at 27 C and 1.5 V, {len(codes32)} samples: {low:.2f} to {high:.2f} mV, "
+        searched = {sweep.run.sample: sweep.search_mv for sweep in found}
+        low, high, mean, sigma = spread(list(searched.values()))
+        lines.append(f"{corner} after the search at 27 C and 1.5 V, {len(searched)} samples: {low:.2f} to {high:.2f} mV, "
                      f"mean {mean:.2f}, sigma {sigma:.2f}")
     lines.append("VREF AGAINST CODE (trim_steps)")
     for corner, sweep in codes.items():

@@ -21,20 +21,48 @@ def counted(vref):
                    for code, value in enumerate(vref))
 
 
-def trimmed(temp):
-    return 0.2240 + 2e-5 * (temp - 27) - 2e-7 * (temp - 35) ** 2
+def point(name, value):
+    return f"{name:<20}=  {value:.6e}\n"
+
+
+def extreme(name, value, at):
+    return f"{name:<20}=  {value:.6e} at=  {at:.6e}\n"
+
+
+def settled(temp):
+    return 224.0 - 0.001 * (temp - 27) ** 2
 
 
 # TC_TRIM AT TT, 1.5 V
-text = OPENING.format(title="tt, 1.5 v, 27 c") + ANALYSIS.format(temp=27) + counted(code_sweep())
-text += "trim_code = 48\n"
+# The search ends at code 45 with VREF at 224.012 mV. Every temperature is held 3 ms, except 0 and
+# 5 C, whose first hold does not settle and is rerun for 6 ms.
+nominal_mv = 224.19
+search_mv = 224.012
+text = OPENING.format(title="tt, 1.5 v, 27 c") + ANALYSIS.format(temp=27)
+text += "code = 45\ndone = 1\nfail = 0\n"
+text += measure("vref_end", search_mv / 1000, 15.5e-3, 16e-3) + f"vref_mv = {search_mv:g}\n"
+for strobe in range(6):
+    at = 6.50002e-3 + 1e-3 * strobe
+    before = search_mv / 1000 + 8e-3 / 2 ** strobe
+    text += point("t_strobe", at) + measure("vref_before", before, at - 20e-6, at - 1e-6)
+    text += extreme("vref_high", before + 26e-6, at + 12e-9) + extreme("vref_low", before - 45e-6, at + 1e-9)
+text += ("\nError: measure  t_strobe  when(WHEN) : out of interval\n"
+         " meas tran t_strobe when v(cmp_clk)=9.000000e-01 rise=7.000000e+00 failed!\n\n")
+text += f"strobes = 6\nstrobe_excursion_mv = 0.045\nvref_error_pct = {100 * abs(search_mv - nominal_mv) / nominal_mv:.6g}\n"
+text += "trim_code = 45\n"
 sweep = []
 for step in range(15):
     temp = 5 * step
-    sweep.append(float(f"{trimmed(temp):.6e}"))
-    text += ANALYSIS.format(temp=temp) + measure("vref_at", sweep[-1], 2.8e-3, 3e-3)
+    sweep.append(float(f"{settled(temp):.6g}"))
+    holds = [3e-3, 6e-3] if temp < 10 else [3e-3]
+    for hold in holds:
+        end_mv, drift_mv = (sweep[-1], 0.004) if hold == holds[-1] else (sweep[-1] - 0.2, 0.5)
+        text += ANALYSIS.format(temp=temp)
+        text += measure("vref_half", (end_mv + drift_mv) / 1000, hold / 2 - 0.2e-3, hold / 2)
+        text += measure("vref_end", end_mv / 1000, hold - 0.2e-3, hold)
+    text += f"vref_mv_at_{temp} = {sweep[-1]:g}\nhold_ms_at_{temp} = {1000 * holds[-1]:g}\n"
 tc = 1e6 * (max(sweep) - min(sweep)) / (sum(sweep) / len(sweep) * 70)
-text += f"tc_ppm = {tc:.6g}\nNote: Simulation executed from .control section \n"
+text += f"hold_longest_ms = 6\ntc_ppm = {tc:.6g}\nNote: Simulation executed from .control section \n"
 (HERE / "tc_trim.log").write_text(text)
 
 # TRIM_STEPS AT FF, 1.8 V, 70 C
