@@ -39,10 +39,11 @@ datasheet-tc:
 	$(call datasheet_recorded,tc,tc_trim --corner $(DATASHEET_CORNERS) --samples 0 --at vdd=$(DATASHEET_SUPPLIES),tc_trimmed_ss_cold)
 	$(call datasheet_printed,tc,tc_trim,tc_ppm,9)
 
-# The same 10 mismatch samples that CI runs at tt, here at the two other corners.
+# The same 10 mismatch samples that CI runs at tt, here at the two other corners. The corner TC
+# rows add a run without mismatch at each corner and supply, 66 runs in all.
 datasheet-tc-mismatch:
 	$(call datasheet_recorded,tc_mismatch,tc_trim --corner $(DATASHEET_EXTREMES) --samples 10 --at vdd=$(DATASHEET_SUPPLIES),tc_trimmed)
-	$(call datasheet_printed,tc_mismatch,tc_trim,tc_ppm,60)
+	$(call datasheet_printed,tc_mismatch,tc_trim,tc_ppm,66)
 
 # UNTRIMMED SPREAD
 # VREF at code 32 at the trim conditions (VDDA 1.5 V, 27 C): each corner's process without

@@ -116,3 +116,155 @@ case, its severity, the fix, and the test or run that covers it now.
        brown-out and the slow ramp's lag, each over 0, 27 and 70 C, because the return from a brown-out
        at ss, 0 C (2.55 ms) is slower than the start from 0 V (1.53 ms) (design note on the core's
        restart after a brown-out). model_ready_not_early holds it.
+
+Second step: temperature, brown-out and the drawn start-up
+----------------------------------------------------------
+
+The section "Second step" of the IBAREF architecture was read against the specification, which gave
+T1 to T5. The plan that followed from it ("IBAREF core, second step: plan of the change"), with its
+brown-out devices, its budgets and the record of three temperature attempts, was then given with the
+specification alone to a reviewer who had no part in it, and its cases are U1 onwards. The table gives
+each failing case with its severity, the fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A full body tie of M7 to its source raises VREF by 55 to 120 mV, and one of M3 lowers the
+       generator's threshold difference by 75 to 165 mV, so the loop current rises 25 to over 1,000
+       times.
+     - high
+     - Partial ties only, each with its zero-TC level and loop current worked out before layout, and
+       every candidate started from a transient at ss_cold and ff_hot.
+     - The screening deck prints the level, the loop current and the hot start of every candidate. M3's
+       body on VREF gave 335 nA at tt, 27 C, as T1 expected. The partial tie b_mid moves VREF(32) by
+       13.1 mV at 47.1 nA and was not built (design notes on the TC screening and the fourth TC attempt).
+   * - T2
+     - Holding the core under 100 nA at ff, 70 C leaves the load 11 nA, so VREF's time constant at ss,
+       0 C reaches 2 ms and settling and the search's strobe spacing fail.
+     - high
+     - No load cut, a floor of 2.2 nA on the M7 current at ss, 0 C, and the hot current quoted as
+       measured and never raised.
+     - The sizes are unchanged and M7 carries 4.01 nA at ss, 0 C (screening deck). supply_current at 70 C
+       on the extracted core gives 287.5 nA at tt and 443.5 nA at ff after the start-up change, as
+       before. settle_fast_ramp is 1.52 ms at ss_cold.
+   * - T3
+     - A path from KICK towards VDDA does not conduct in a dip to 0.5 V while KICK sits at 0.7 V, so the
+       return stays near 2.6 ms.
+     - high
+     - KICK discharged to VSS by MD, armed by each rise of VDDA through CA, with MA and MB returning ARM.
+     - brownout_return, brownout_unreturned and brownout_started at every corner. On the extracted core
+       the longest return is 1.54 ms at ss_cold. The planted fault without MD gives 2.81 ms and one
+       unreturned dip there.
+   * - T4
+     - The TC budget left out the comparator's offset and the search's last step, and tc_trim searched
+       without the comparator, so CI never saw the tilt of a part trimmed by the FSM.
+     - medium
+     - Tilt budgeted on the whole correction, tc_trim's code from the FSM and comparator search on the
+       same sample, and the ss and ff offsets held to 6 mV or the corner rows recorded as unmet.
+     - tc_trim runs the FSM and comparator search and holds each temperature until VREF settles.
+       tc_trimmed at tt on 10 samples and the corner rows tc_trimmed_ss_cold and tc_trimmed_ff_hot,
+       both unmet and in the pending list with their figures.
+   * - T5
+     - A mirror 1.5 times longer takes settling at ss, 0 C to about 2.5 ms.
+     - medium
+     - The C/I of each generator node and of VREF at ss, 0 C written beside the size table as caps, and
+       the supply term sought from matched drain voltages.
+     - The caps stand beside the size table of the layout script, and the screening deck prints every
+       candidate's C/I. No mirror was lengthened. The supply term was not screened.
+   * - U1
+     - Every fast rise of VDDA pulls KICK down through MD, also onto a loop that a shallow dip left
+       running: in the review's own ngspice deck of the start-up devices, a dip from 1.8 to 1.0 V at ff,
+       70 C puts 1.35 pC into NG through MK, against 1.5 fC without MD.
+     - high
+     - The brownout ladder gains a dip to 1.2 V, and dips to 1.2 and 1.0 V rise onto a running loop at
+       ff_hot (89.9% of the core current left at the end of the 1.2 V hold). Two project rows hold the
+       return and the unreturned count on 10 mismatch samples at ss_cold and ff_hot. MD stays ungated,
+       because no sample latched.
+     - brownout_margin_return and brownout_margin_unreturned. On the extracted core every dip returns
+       within 0.042 ms at ff_hot, 1.8 V, and on 10 samples at ff, 70 C, 1.4 V within 0.055 ms with no
+       unreturned dip (`signoff sim signoff/ibaref.toml brownout settle --corner ff_hot --samples 10 --at vdd=1.4`).
+   * - U2
+     - The plan gave L=16 as 60% longer than the shortest L that latched, which was 8. The margin rests
+       on one nominal schematic run at 1.8 V, and ff, 70 C at 1.4 V was not run.
+     - medium
+     - The plan now states 60% over the longest L that latched (10), 0.63 of its kick current.
+     - startup_margin rows at ff_hot, 1.8 V, 10 samples, and the run of U1 at 1.4 V: the fresh start
+       ends at 102.7 to 104.0% of the nominal on all 10 samples. The L sweep on the extracted core was
+       not run.
+   * - U3
+     - The schematic's return and fresh start at ss, 0 C, scaled by today's gap to the extracted core,
+       project past the plan's 1.5 ms budget, and the fresh start had no budget.
+     - medium
+     - Budgets set on the extracted core: 1.6 ms for the fresh start and every return, 1.7 ms on
+       mismatch samples.
+     - settle_fast_ramp 1.52 ms at ss_cold, brownout_return 1.54 ms and brownout_margin_return 1.65 ms
+       (sample 6), extracted (`signoff sim signoff/ibaref.toml settle` and `brownout --corner ss_cold`).
+   * - U4
+     - MD's tail 1 ms after a rise was budgeted against MS's current, which the plan did not give.
+     - low
+     - Measured on a scratch copy of the extracted brownout deck at ss_cold with MD's and MS's currents
+       saved: MS carries 0.46 nA in steady state, and MD is 0.24 of MS 1 ms after the 0.5 V dip's rise
+       and 0.17 of it 3.3 ms after a rise. The budget of a tenth is missed. KICK still reaches 1.24 V with
+       VDDA at 1.4 V, so MK is off, and the budget is now KICK within 0.2 V of VDDA 3 ms after a rise.
+     - The scratch run above, outside the make targets. No row reads MD's current.
+   * - U5
+     - The plan added three sigma of tilt to the box TC in full, mixed the design target and the limit,
+       and took a threshold Pelgrom term that the kit does not give nfet_g5v0d10v5. The review's 60
+       mismatch draws of single devices give 1.40 mV for M2 and 0.68 mV for M8 at 27 C, and a change of
+       0.55 mV (M2) between 0 and 70 C that is a tilt of its own.
+     - medium
+     - The plan's analysis now adds half the tilt to the box (about 40 ppm/C at three sigma), gives the
+       threshold against the target (nominal die under about 120 ppm/C) and against the limit apart, and
+       takes the kit's mismatch of the thick devices from the review's draws.
+     - The trimmed TC rows stay open with this analysis. A per-device mismatch screening was not built,
+       and the fifth attempt was not run on the 10 CI samples because it latches at ff_hot.
+   * - U6
+     - The fourth attempt's level shift of 13.1 mV is larger than two-device stacks with the body on
+       the midpoint give (2 to 8 mV), and 13.1 mV is 25 codes against 22 to spare.
+     - low
+     - The figure comes from the screening deck's operating point of the whole core. The candidate is
+       trimmed against its own VREF(32), and keeps 22 steps to spare around it. One shared well tied to
+       the base's midpoint is noted as a layout option if the tie is revived.
+     - Design notes on the TC screening and the fourth TC attempt. The midpoint voltages were not printed.
+   * - U7
+     - MD's tail raises the supply by about 0.24 nA 1 ms after a ramp at tt, so the current budget
+       depends on when it is read.
+     - low
+     - The core current is read as the mean over 5 to 6 ms after a 10 us ramp, and the 70 C budget is
+       within 1 nA of today's.
+     - core_current on the extracted core alone: 45.68 nA (45.6 nA before). supply_current at 70 C: 287.5
+       nA at tt and 443.5 nA at ff, 1.8 V (287 and 443 nA before).
+   * - U8
+     - CA is 0.87 to 0.92 pF, not 1.1 pF, and MB's reversed channel, not the junctions, clamps ARM.
+     - low
+     - The plan's device table and text corrected.
+     - The brownout ladder's 0.6 and 0.7 V dips at ss_cold, where CA couples least.
+   * - U9
+     - A 10 to 20 us dip discharges KICK more slowly, and no short dip was on the ladder.
+     - low
+     - The ladder ends with a dip to 0 V held for 20 us.
+     - brownout rows at every corner and on the margin samples.
+   * - U10
+     - The plan gave no CPU time for the brownout bench or the settled tc_trim.
+     - medium
+     - The brownout bench is budgeted at under 1.5 min a nominal run (45 s at ff_hot), and the CI wall
+       time is recorded against the 30 minutes.
+     - The README's CI wall time.
+   * - U11
+     - C/I was given in ms, while it is a time per volt.
+     - low
+     - C/I is given in ms/V beside the size table and in the plan and notes.
+     - The screening deck prints it for every candidate.
+   * - U12
+     - The corner TC rows at ss_cold and ff_hot have no route to being met.
+     - low
+     - They stand unmet in the pending list with their figures and the cause: the process offset at
+       code 32 (-7.7 and +7.2 mV) is removed by a PTAT trim, which adds over 100 ppm/C of tilt at ss.
+     - tc_trimmed_ss_cold and tc_trimmed_ff_hot in CI, and the datasheet's corner table.

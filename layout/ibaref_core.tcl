@@ -5,7 +5,7 @@
 # kickx is MKX (X) at L=8; armcap (CA), discharge (MD), armdiode (MA) and armbleed (MB) arm and
 # discharge KICK, each drawn alone at its own size.
 # A resize must not raise the C/I of a slow node at ss, 0 C, 1.4 V above these sizes' own figures
-# from the screening deck's estimate: PB 25.5, NG 6.8, NM 6.7, X 4.22 and VREF 0.50 ms. Settling
+# from the screening deck's estimate, in ms/V: PB 25.5, NG 6.8, NM 6.7, X 4.22 and VREF 0.50. Settling
 # at ss_cold has only a quarter of its 2 ms to spare.
 array set size {
     mirror    {pfet_01v8 4 8}

@@ -265,3 +265,19 @@ def test_dips_without_core_current_fails(tmp_path):
     figures, clean = run_case("dips", tmp_path, edit=lambda text: text.replace("let core_current = v(current)\n", ""))
     assert not clean
     assert "hold_current_pct" not in figures
+
+
+def test_dips_take_a_hold_for_each_dip(tmp_path):
+    # Dip 1 held 60 us: its rise starts 40 us earlier, so its return is 40 us longer.
+    holds = lambda text: text.replace("let dip_hold = 100u\n", "compose dip_hold values 60u 100u 100u\n")
+    figures, _ = run_case("dips", tmp_path, edit=holds, every=True)
+    assert figures["return_ms"] == pytest.approx([0.34, 0.5], abs=2e-3)
+    assert figures["hold_current_pct"] == pytest.approx([90.0, 5.0, 5.0], rel=1e-2)
+    assert figures["collapse_level_v"] == pytest.approx([0.5], abs=1e-3)
+
+
+def test_dips_hold_count_must_match_the_dips(tmp_path):
+    holds = lambda text: text.replace("let dip_hold = 100u\n", "compose dip_hold values 100u 100u\n")
+    figures, clean = run_case("dips", tmp_path, edit=holds)
+    assert not clean
+    assert "return_ms" not in figures

@@ -1,6 +1,6 @@
 * Return of v(vref) after each VDDA dip, into 1% of the settled value before the first dip
-* Needs dip_first, dip_period, dip_count, dip_edge, dip_hold and vnominal, the saved v(vref) and v(vdda),
-* and core_current, the VDDA current. A dip whose current over the last 50 us of its hold is under a
+* Needs dip_first, dip_period, dip_count, dip_edge, dip_hold (one value, or one per dip) and vnominal, the saved v(vref) and v(vdda),
+* and core_current, the VDDA current. A dip whose current over the last 50 us of its hold (the last half of a shorter hold) is under a
 * tenth of the current before the dip counts as one that collapses the loop.
 * The return counts from the start of the rising edge. A dip that leaves VREF outside the band at the
 * end of its window gives no return time and counts as unreturned.
@@ -12,6 +12,13 @@ if t_last < t_needed
   quit 1
 end
 
+let holds_given = length(dip_hold)
+if holds_given <> 1
+  if holds_given <> dip_count
+    echo "ERROR: dip_hold has $&holds_given values for $&dip_count dips"
+    quit 1
+  end
+end
 let t_settled = dip_first - 100u
 meas tran vref_before avg v(vref) from=$&t_settled to=$&dip_first
 let started = 100 * vref_before / vnominal
@@ -25,11 +32,20 @@ let collapsed = 0
 let dip = 0
 while dip < dip_count
   let t_dip = dip_first + dip * dip_period
-  let t_rise = t_dip + dip_edge + dip_hold
+  if holds_given = 1
+    let hold = dip_hold
+  else
+    let hold = dip_hold[dip]
+  end
+  let t_rise = t_dip + dip_edge + hold
   let t_stop = t_dip + dip_period - 10u
   let t_before = t_dip - 100u
   let t_tail = t_stop - 100u
-  let t_hold = t_rise - 50u
+  let hold_window = 50u
+  if hold < 100u
+    let hold_window = hold / 2
+  end
+  let t_hold = t_rise - hold_window
   meas tran current_before avg core_current from=$&t_before to=$&t_dip
   meas tran current_hold avg core_current from=$&t_hold to=$&t_rise
   meas tran vdda_low min v(vdda) from=$&t_dip to=$&t_rise

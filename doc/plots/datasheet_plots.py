@@ -336,7 +336,7 @@ def main(argv=None):
     runs = args.runs
     try:
         trimmed = [read_trimmed_sweep(log) for log in logs(runs / "tc/spec/tc_trim")]
-        mismatch = [read_trimmed_sweep(log) for log in logs(runs / "tc_mismatch/spec/tc_trim")]
+        mismatch = [sweep for sweep in map(read_trimmed_sweep, logs(runs / "tc_mismatch/spec/tc_trim")) if sweep.run.sample]
         codes = one_each(read_code_sweep(log) for log in logs(runs / "steps/spec/trim_steps"))
         currents = {corner: [read_current(log) for log in logs(runs / f"current_{corner}/spec/supply_current")] for corner in CORNER_SUPPLY}
         spread_corners = [read_current(log) for log in logs(runs / "spread/spec/supply_current")]

@@ -28,25 +28,28 @@ KICK is discharged to VSS by an NMOS that every rise of VDDA arms.
 | Device | Type | W/L (um) | Connection | Purpose |
 |---|---|---|---|---|
 | MD | nfet_01v8 | 4 / 0.5 | KICK to VSS, gate ARM | Discharges KICK while ARM is up |
-| CA | pfet_01v8, 4 fingers | 16 / 8 | gate ARM, source, drain and body on VDDA | Couples each rise of VDDA onto ARM (about 1.1 pF inverted) |
+| CA | pfet_01v8, 4 fingers | 16 / 8 | gate ARM, source, drain and body on VDDA | Couples each rise of VDDA onto ARM (0.87 to 0.92 pF with 1.4 to 1.8 V across it, 0.64 pF with ARM at 0.3 V, ss, 0 C) |
 | MA | nfet_01v8, diode | 1 / 1 | ARM to VSS, gate ARM | Takes the coupled current, so ARM decays and MD mirrors a falling current |
-| MB | nfet_01v8 | 1 / 0.5 | ARM to VSS, gate VSS | Returns ARM towards VSS from below while VDDA is low |
+| MB | nfet_01v8 | 1 / 0.5 | ARM to VSS, gate VSS | Clamps ARM below VSS through its reversed channel on a fall, and returns it towards VSS while VDDA is low |
 | MK | pfet_01v8 | 0.42 / 16 (was 0.42 / 8) | NG from VDDA, gate KICK | Weaker kick into NG, because KICK now starts every rise at VSS |
 
-- A fall of VDDA pulls ARM below VSS, where the junctions of MA and MB clamp it near -0.45 V, and MB brings it back to about -0.25 V during a 100 us dip. The rise then lifts ARM to about 0.5 V, MD conducts tens of nanoamperes, and KICK falls from 0.66 V to about 0.25 V within 0.2 ms at ss, 0 C. MD's current follows MA's at a mirror ratio of about 8, and MA's current after the edge falls as n·VT·CA/t, so MD's pull on KICK is under 1 nA after 1 ms and cannot hold the kick against MS.
-- In steady state ARM sits at 0.1 to 0.25 V, 5 ms after the ramp, and falls further with time, so MD carries only leakage. The core current moves by under 0.1 nA at tt, ss, 0 C and ff, 70 C (scratch transient of the schematic).
-- With MD, KICK starts every rise at VSS, so the fresh start is slightly stronger than before. At ff, 70 C, 1.8 V a kick device of L=8, 9 or 10 then latched the loop in its high-current state (VREF 586 mV) on the fresh start or after a dip, while L=12 and L=16 did not. MK gets L=16; MKX keeps L=8, because the high-current state is the generator's and the load follows it.
+- A fall of VDDA pulls ARM below VSS, where MB's reversed channel (with the junctions of MA and MB) clamps it near -0.45 V, and MB brings it back to about -0.25 V during a 100 us dip. The rise then lifts ARM to about 0.5 V, MD conducts tens of nanoamperes, and KICK falls from 0.66 V to about 0.25 V within 0.2 ms at ss, 0 C. MD's current follows MA's at a mirror ratio of about 8, and MA's current after the edge falls as n·VT·CA/t, so MD's pull on KICK is under 1 nA after 1 ms. MS carries only about 0.5 nA at ss, 0 C, so MD's tail slows the rise of KICK after the return but does not hold it: on the extracted core KICK is at 1.24 V with VDDA at 1.4 V, 3.3 ms after a rise, with MD at 0.08 nA against MS at 0.46 nA.
+- ARM decays only logarithmically after a rise (0.1 to 0.28 V 3 to 5 ms after it), so MD's tail adds about 0.2 nA to the supply 1 ms after a ramp at tt and 0.05 nA after 5 ms. At its DC point MD carries only leakage (about 8 pA at ff, 70 C). The core current is read as the mean over 5 to 6 ms after a 10 us ramp, as supply_current and core_current do.
+- With MD, KICK starts every rise near VSS, also a rise onto a loop that a shallow dip left running, so every fast rise of VDDA kicks NG and X again. At ff, 70 C, 1.8 V a kick device of L=8, 9 or 10 then latched the loop in its high-current state (VREF 586 mV) on the fresh start or after a dip, while L=12 and L=16 did not. MK gets L=16, 60% longer than the longest L that latched and twice the shortest; with MK in strong inversion that is 0.63 of the kick of L=10. MKX keeps L=8, because the high-current state is the generator's and the load follows it. The margin is held on mismatch samples by the start-up margin rows, and the re-kick of a running loop by dips to 1.2 and 1.0 V on the brownout ladder, also on mismatch samples.
 
 ### Budgets
 
 | Quantity | Budget | Check |
 |---|---|---|
-| Return after a dip to 0.5 V or 0 V, ss, 0 C | 1.5 ms on the extracted core | brownout bench, project row 2 ms |
-| Return after the shallowest dip that collapses the loop, ss, 0 C | 1.5 ms | the bench's ladder of 1.0, 0.8, 0.7, 0.6, 0.5 and 0 V dips |
-| MD's current 1 ms after a rise | under a tenth of MS's current at ss, 0 C | settle, startup_slow and the start-up margin rows |
-| Fresh start at ff, 70 C, 1.8 V | ends in the low state on every sample, with the kick device at L=16, which is 60% longer than the shortest L that latched | startup_margin rows at ff_hot, 10 samples |
-| Core current, tt, 27 C | under 0.2 nA more than today | core_current rows |
+| Fresh start after a 10 us ramp, ss, 0 C | 1.6 ms on the extracted core | settle row, 2 ms |
+| Return after every dip of the ladder, ss, 0 C | 1.6 ms on the extracted core, 1.7 ms on every mismatch sample | brownout bench: dips to 1.2, 1.0, 0.8, 0.7, 0.6, 0.5 and 0 V for 100 us and to 0 V for 20 us; project rows 2 ms at every corner and on 10 samples at ss_cold and ff_hot |
+| A rise onto a running loop (dips to 1.2 and 1.0 V) at ff, 70 C | ends in the low state on every sample | brownout_margin_unreturned, 10 samples at ff_hot |
+| KICK after a return, ss, 0 C | within 0.2 V of VDDA 3 ms after the rise, so MK is off | brownout bench, scratch copy with MD and MS currents saved |
+| Fresh start at ff, 70 C, 1.8 V | ends in the low state on every sample | startup_margin rows at ff_hot, 10 samples |
+| Core current, tt, 27 C, mean over 5 to 6 ms after a 10 us ramp | under 0.2 nA more than today | core_current rows |
+| Core current at 70 C, same instant | within 1 nA of today's | supply_current at 70 C |
 | Area | CA about 130 um² of gate in the n-well, MD, MA and MB in the NMOS row | layout |
+| CPU time of the brownout bench | under 1.5 min a nominal run, so its 23 runs add under 4 min to CI on 8 cores | CI wall time |
 
 Scratch transients of the schematic with these devices (MK at L=16) gave:
 
@@ -74,7 +77,9 @@ The specification's row binds the worst run, not the nominal die. On the 10 CI s
 | MP6 copies (effective) | 0.126 | 0.183 | 0.023 |
 | All, root sum of squares | | | 0.40 |
 
-The code step at code 32 is 0.525 mV and one code changes the tilt by 0.246 mV. A tilt sigma of 0.40 mV over 70 C on 224 mV is about 25 ppm/C, so three sigma puts 75 ppm/C above the nominal die. With today's mismatch the worst of many runs stays under 160 ppm/C only if the nominal die is under about 85 ppm/C; with the nominal die at 165 ppm/C (the best candidate that starts at every corner) it needs the tilt sigma cut by more than half. M2 and M8 carry three quarters of the variance. The kit's nfet_g5v0d10v5 reaches L=20 um, so a larger M2 or M8 at the same W/L needs series devices.
+The code step at code 32 is 0.525 mV and one code changes the tilt by 0.246 mV. A tilt sigma of 0.40 mV over 70 C on 224 mV is about 25 ppm/C. On a bow that is nearly symmetric about 25 C a tilt t widens the box by about t/2, so one sigma adds about 13 ppm/C to the box TC and three sigma about 40 ppm/C. The 10 CI samples agree: their worst is 21.5 ppm/C above the nominal die. Against the design target of 160 ppm/C the nominal die must then be under about 120 ppm/C; against the limit of 200 ppm/C a nominal die of 165 ppm/C needs the sigma cut by about 13%. M2 and M8 carry three quarters of the variance. The kit's nfet_g5v0d10v5 reaches L=20 um, so a larger M2 or M8 at the same W/L needs series devices.
+
+The thresholds of this table take a Pelgrom coefficient for every device. The kit models the mismatch of nfet_g5v0d10v5 by voff, nfactor and toxe, with no threshold term, and 60 mismatch draws of single devices at their own currents give a gate-voltage sigma of 1.40 mV for M2 and 0.68 mV for M8 at 27 C, and a change between 0 and 70 C with a sigma of 0.55 mV for M2 and 0.24 mV for M8. That change is a tilt of its own, which no trim removes. The table therefore understates the spread that M2 and M8 give, and their share of it is larger than three quarters.
 
 ### Attempts in this step
 
@@ -92,7 +97,7 @@ No size of the generator or the load changes in this step. None of the three att
 
 - tc_trim takes its code from the FSM and comparator search on the same sample, as trim_loop does, and holds each temperature until VREF has settled to within 0.02 mV at ss, 0 C.
 - Two project rows hold the trimmed TC at ss_cold and ff_hot, 1.5 V, no mismatch, to 200 ppm/C.
-- The trimmed TC row and the two corner rows stay open with their figures and this analysis until the mismatch of M2 and M8 is cut without the series body effect, or the curvature at the nominal die falls under about 85 ppm/C.
+- The trimmed TC row and the two corner rows stay open with their figures and this analysis until the mismatch of M2 and M8 is cut without the series body effect, or the curvature at the nominal die falls under about 120 ppm/C.
 
 ### Budgets
 
@@ -100,7 +105,7 @@ No size of the generator or the load changes in this step. None of the three att
 |---|---|---|
 | Core current, tt, 27 C | 47.1 nA (45.6 nA extracted) | under 0.2 nA more |
 | Core current at 70 C | 293 nA tt, 456 nA ff (screening deck) | must not rise |
-| C/I at ss, 0 C, 1.4 V (screening estimate) | PB 25.5, NG 6.8, NM 6.7, X 4.22, VREF 0.50 ms | no node above today's; the start-up devices add only KICK and ARM |
+| C/I at ss, 0 C, 1.4 V (screening estimate) | PB 25.5, NG 6.8, NM 6.7, X 4.22, VREF 0.50 ms/V (capacitance over charging current, the time to slew one volt) | no node above today's; the start-up devices add only KICK and ARM |
 | M7 current at ss, 0 C | 4.01 nA | at least 2.2 nA |
 | Trim range at ss and ff | 22 steps to spare | at least two |
 | Largest trim step at ff_hot | 0.773% | 0.85%, every step positive |

@@ -12,7 +12,7 @@ DC screening of the schematic (design note on the TC screening, candidate b_mid)
 | Core current, tt, 27 C | 47.1 nA | 47.1 nA |
 | Core current at 70 C, tt / ff | 293 / 456 nA | 293 / 456 nA |
 | Trimmed TC, nominal die, tt / ss / ff | 179.6 / 304 / 202 ppm/C | 164.8 / 291 / 175 ppm/C |
-| C/I at ss, 0 C (PB / NG / NM / X / VREF) | 25.5 / 6.8 / 6.7 / 4.22 / 0.50 ms | unchanged |
+| C/I at ss, 0 C (PB / NG / NM / X / VREF) | 25.5 / 6.8 / 6.7 / 4.22 / 0.50 ms/V | unchanged |
 | tc_trim, 10 samples | 179.2 to 201.1 ppm/C | 159.4 to 200.3 ppm/C |
 | settle, ss_cold | 0.80 ms | 1.13 ms |
 

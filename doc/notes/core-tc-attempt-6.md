@@ -23,7 +23,7 @@ The root sum is 0.40 mV of tilt over 0 to 70 C, about 25 ppm/C at 224 mV. One co
 
 The kit's nfet_g5v0d10v5 stops at L=20 um, and M8 is already there, so four times the area at the same W/L needs two devices in series at twice the width. DC screening of the schematic (`make screen-tc`, build/screen_g1 and the candidates area4, area4_m8, area4_m2 and s2_*, commit b126b93):
 
-| Candidate | Trimmed TC tt / ss / ff (ppm/C) | VREF(32) tt | Core current tt, 27 C | Offsets ss / ff | C/I PB / NG / NM / X (ms) |
+| Candidate | Trimmed TC tt / ss / ff (ppm/C) | VREF(32) tt | Core current tt, 27 C | Offsets ss / ff | C/I PB / NG / NM / X (ms/V) |
 |---|---|---|---|---|---|
 | today | 179.6 / 304 / 202 | 224.19 mV | 47.1 nA | -7.1 / +7.2 mV | 25.5 / 6.8 / 6.7 / 4.22 |
 | area4 (M2 2×W8, M8 2×W24) | 432.7 | | 36.1 nA | | 33.8 / 10.5 / 8.9 / 6.3 |

@@ -64,7 +64,7 @@ Only the overrides against the second attempt are listed. "Bottom" is the lower 
 
 ## Results
 
-Every figure below comes from `make screen-tc` on the schematic netlists that the screening deck types out, run on the worktree h-tcscreen over commit daf1f53 with the deck of this note. The TC columns are the worst box TC of the trimmed code over 1.4, 1.5 and 1.8 V. The drops are those of the trimmed code at tt and 1.4 V. The C/I column gives PB / NG / NM / X / VREF in ms at ss, 0 C. The range column is the smaller number of steps to spare at either end of codes 0 to 62 around VREF(32) at ss and ff. The hot start column tells where a 10 us ramp at ff, 70 C and 1.8 V leaves VREF ("not run" for candidates screened before that check was added).
+Every figure below comes from `make screen-tc` on the schematic netlists that the screening deck types out, run on the worktree h-tcscreen over commit daf1f53 with the deck of this note. The TC columns are the worst box TC of the trimmed code over 1.4, 1.5 and 1.8 V. The drops are those of the trimmed code at tt and 1.4 V. The C/I column gives PB / NG / NM / X / VREF in ms/V at ss, 0 C (capacitance over charging current, the time to slew one volt). The range column is the smaller number of steps to spare at either end of codes 0 to 62 around VREF(32) at ss and ff. The hot start column tells where a 10 us ramp at ff, 70 C and 1.8 V leaves VREF ("not run" for candidates screened before that check was added).
 
 | Candidate | VREF(32) tt (mV) | Trimmed TC tt (ppm/C) | Cold / hot drop at 1.4 V (mV) | Trimmed TC ss | Trimmed TC ff | Offset of VREF(32) ss / ff (mV) | Core current tt, 27 C (nA) | Core current 70 C tt / ff (nA) | M7 current ss, 0 C (nA) | C/I (ms) | Largest step ff_hot (%) | Range (steps) | Hot start |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
