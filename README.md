@@ -55,9 +55,9 @@ The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with th
 
 ![Drawn core](doc/img/ibaref_core.png)
 
-The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device generators, with every device size in one table at the top of the script, and `make layout` writes `build/layout/ibaref_core.gds`. It is 142.3 um by 140.0 um (19,989 um2). The PMOS mirror (MP4, MP5 and the eight MP6 copies) is one array with MP4 and MP5 cross-coupled about its centre and dummies at both ends of every row. M1 and M3 are interdigitated ABBA, M2 and M8 sit side by side in one thick-oxide region, and the 97 load units are one point-symmetric array of 3 by 35 slots with dummy units at its edges, so every segment's centroid falls on the base's. An n-tap ring, a p-tap ring and tap rows inside the arrays tie the wells and substrate inside the cell.
+The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device generators, with every device size in one table at the top of the script, and `make layout` writes `build/layout/ibaref_core.gds`. It is 149.4 um by 145.3 um (21,707 um2). The PMOS mirror (MP4, MP5 and the eight MP6 copies) is one array with MP4 and MP5 cross-coupled about its centre and dummies at both ends of every row. M1 and M3 are interdigitated ABBA, M2 and M8 sit side by side in one thick-oxide region, and the 97 load units are one point-symmetric array of 3 by 35 slots with dummy units at its edges, so every segment's centroid falls on the base's. The start-up's arming capacitor CA joins the kick devices in the PMOS start-up row, and the discharge device MD with MA and MB joins the second NMOS row. An n-tap ring, a p-tap ring and tap rows inside the arrays tie the wells and substrate inside the cell.
 
-`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (227 devices, 9 ports), and the core current at tt from its extracted netlist (45.6 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from that configuration's run inside `.ci/run` on commit 7b497e5 (extracted). The wiring in the extracted netlist of that run is 2.2 pF in all, of which 0.77 pF is on X, 0.27 pF on PB and 0.10 pF on VREF. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
+`signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (231 devices, 9 ports), and the core current at tt from its extracted netlist (45.68 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from `signoff run signoff/ibaref_core.toml` on commit 683b673 (extracted), whose layout is that of the commits after it. The wiring in the extracted netlist of that run is 2.39 pF in all, of which 0.77 pF is on X, 0.27 pF on PB, 0.10 pF on VREF, 0.12 pF on KICK and 0.07 pF on ARM. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
 
 ## Getting started
 

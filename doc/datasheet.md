@@ -84,7 +84,7 @@ Every figure names one of these runs.
 | Run | What was run | Netlist |
 |---|---|---|
 | CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 7b497e5, 2026-12-24. The circuit is that of commit 67df4ac, whose CI run gave the same figures except the trim steps, which trim_steps now reads after 3 ms at each code instead of 0.5 ms | Extracted core (capacitance only), comparator schematic; the model in Icarus |
-| Datasheet | `make datasheet` (below) on commit 0271aa5, 2026-12-24, whose circuit is that of 67df4ac; `make datasheet-steps` again on commit 4da9d75 with the 3 ms hold | Extracted core (capacitance only), comparator schematic |
+| Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
 
 The model's figures are marked as such; every other figure comes from transistors.
 
@@ -98,10 +98,10 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
 | VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.04 | | 0.62 | % | at most 2 | CI |
 | Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 165.2 | | **205.8** | ppm/C | at most 200 | CI |
-| Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.0 | 174.0 | 324.9 (ss) | ppm/C | tt only | Datasheet |
+| Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.6 | 174.6 | 334.2 (ss) | ppm/C | tt only | Datasheet |
 | Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
 | Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.6 | 78.1 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
-| Core current, comparator off | 0 to 70 C, corner's VDDA | 4.66 (ss, 0 C) | 8.54 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
+| Core current, comparator off | 0 to 70 C, corner's VDDA | 4.71 (ss, 0 C) | 8.59 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
 | Settling after a 10 us VDDA ramp | to within 1% of final | 0.044 (ff) | 0.19 | 1.54 (ss) | ms | at most 2 | CI |
 | Start-up on a 10 ms VDDA ramp | time after the ramp's end | 0 | 0 | 0 | ms | at most 2 | CI |
 | Settling after VDDD rises 3 ms late | to within 1% of the code-32 value | 0.012 (ff) | 0.021 | 0.21 (ss) | ms | | CI |
@@ -120,13 +120,13 @@ VREF at code 32 before trim, from the supply_current bench late in a 6 ms transi
 | Corner | At 1.5 V and 27 C | At the corner's own VDDA and temperature | Run |
 |---|---|---|---|
 | tt | 223.90 mV | 223.90 mV | Datasheet |
-| ss_cold | 216.42 mV | 212.21 mV | Datasheet |
+| ss_cold | 216.42 mV | 212.20 mV | Datasheet |
 | ff_hot | 231.40 mV | 233.40 mV | Datasheet |
-| tt, 30 mismatch samples | 222.94 to 225.06 mV, mean 224.01 mV, sigma 0.55 mV | | Datasheet |
+| tt, 30 mismatch samples | 222.51 to 225.43 mV, mean 223.74 mV, sigma 0.62 mV | | Datasheet |
 
-Against the declared nominal (224.19 mV), the untrimmed spread at the trim conditions runs from -3.5% (ss) to +3.2% (ff), and the mismatch adds a sigma of 0.25%.
+Against the declared nominal (224.19 mV), the untrimmed spread at the trim conditions runs from -3.5% (ss) to +3.2% (ff), and the mismatch adds a sigma of 0.28%. The mismatch draws differ from those of earlier runs, because the start-up's new devices change the order in which the kit draws them.
 
-The trim range at the trim conditions, from the code sweep that the tc_trim bench runs before its search (Datasheet run), covers the nominal at every corner.
+The trim range at the trim conditions covers the nominal at every corner. The table comes from the code sweep that the tc_trim bench ran before its search on commit 0271aa5, whose generator and load are today's. The start-up change leaves VREF(32) at 1.5 V and 27 C where it was (216.42 mV at ss and 231.40 mV at ff in both runs), and the tc_trim bench now searches with the FSM instead of sweeping the codes.
 
 | Corner | VREF at code 0 | Code 32 | Code 63 | Code found |
 |---|---|---|---|---|
@@ -138,21 +138,21 @@ At ss_cold's own conditions (0 C, 1.4 V) VREF at code 63 is only 223.42 mV (trim
 
 ## Trimmed TC at each corner
 
-Each part is trimmed at 1.5 V and 27 C (the tc_trim bench searches with the FSM's rule over a code sweep with the comparator off), and VREF is then swept from 0 to 70 C in steps of 5 C at the given VDDA. The box TC is (VREF max - VREF min) / (VREF mean x 70 C).
+Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_loop does, and the code is then held while VREF is read from 0 to 70 C in steps of 5 C at the given VDDA. Each temperature is held until VREF moves by at most 0.02 mV between the middle and the end of the hold (3 ms, doubled up to three times, 12 ms at ss, 0 C). The box TC is (VREF max - VREF min) / (VREF mean x 70 C).
 
 | Corner | VDDA | No mismatch | 10 mismatch samples | Samples above 200 ppm/C | Run |
 |---|---|---|---|---|---|
 | tt | 1.4 V | 180.3 | 172.4 to 205.8 | 1 | Datasheet, CI |
 | tt | 1.5 V | 174.0 | 171.9 to 198.4 | 0 | Datasheet, CI |
 | tt | 1.8 V | 165.4 | 165.2 to 179.6 | 0 | Datasheet, CI |
-| ss_cold | 1.4 V | 324.9 | 291.2 to 350.3 | 10 | Datasheet |
-| ss_cold | 1.5 V | 317.9 | 284.1 to 344.0 | 10 | Datasheet |
-| ss_cold | 1.8 V | 295.1 | 261.4 to 321.3 | 10 | Datasheet |
-| ff_hot | 1.4 V | 206.5 | 192.4 to 222.8 | 7 | Datasheet |
-| ff_hot | 1.5 V | 207.1 | 192.0 to 223.0 | 7 | Datasheet |
-| ff_hot | 1.8 V | 208.0 | 192.1 to 222.2 | 7 | Datasheet |
+| ss_cold | 1.4 V | 334.2 | 304.3 to 372.4 | 10 | Datasheet |
+| ss_cold | 1.5 V | 325.3 | 295.5 to 362.5 | 10 | Datasheet |
+| ss_cold | 1.8 V | 299.4 | 269.9 to 336.4 | 10 | Datasheet |
+| ff_hot | 1.4 V | 206.4 | 168.5 to 208.9 | 6 | Datasheet |
+| ff_hot | 1.5 V | 207.1 | 168.2 to 208.1 | 6 | Datasheet |
+| ff_hot | 1.8 V | 208.0 | 166.3 to 207.7 | 6 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bound, all 30 ss_cold runs and 21 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 350.3 ppm/C (ss_cold, 1.4 V, sample 2).
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C.
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt).
 
@@ -226,32 +226,32 @@ The testbench runs a target at the midpoint of every pair of adjacent codes, tar
 
 ![Drawn core](img/ibaref_core.png)
 
-The core is one cell of 142.3 um by 140.0 um (19,989 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (CI, commit 7b497e5). The comparator is not drawn yet, so the area of the whole macro is not known.
+The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (`signoff run signoff/ibaref_core.toml`, commit 683b673, and CI). The comparator is not drawn yet, so the area of the whole macro is not known.
 
 ## Plots
 
 ![Trimmed VREF against temperature](img/datasheet_trimmed_vref.png)
 
-Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed at 1.5 V and 27 C, no mismatch. Extracted core, tc_trim bench, Datasheet run (`make datasheet-tc`, commit 0271aa5, 2026-12-24).
+Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed by the FSM at 1.5 V and 27 C, no mismatch, each temperature held until VREF settles. Extracted core, tc_trim bench, Datasheet run (`make datasheet-tc`, circuit of commit a2578ec, 2026-12-24).
 
 ![VREF against code](img/datasheet_vref_code.png)
 
-Figure 2. VREF at each of the 64 codes at each corner's own VDDA and temperature. Extracted core, trim_steps bench with each code held 3 ms, Datasheet run (`make datasheet-steps`, commit 4da9d75, 2026-12-24).
+Figure 2. VREF at each of the 64 codes at each corner's own VDDA and temperature. Extracted core, trim_steps bench with each code held 3 ms, Datasheet run (`make datasheet-steps`, circuit of commit a2578ec, 2026-12-24).
 
 ![Core current against temperature](img/datasheet_core_current.png)
 
-Figure 3. Core current with the comparator off, at each corner's process and VDDA, from 0 to 70 C. Extracted core, supply_current bench, Datasheet run (`make datasheet-current`, commit 0271aa5, 2026-12-24).
+Figure 3. Core current with the comparator off, at each corner's process and VDDA, from 0 to 70 C. Extracted core, supply_current bench, Datasheet run (`make datasheet-current`, circuit of commit a2578ec, 2026-12-24).
 
 The plots are written by `make datasheet-plots` (`doc/plots/datasheet_plots.py`) from the logs of the runs below.
 
 ## Datasheet runs
 
-The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datasheet/`. Each runs `signoff sim signoff/ibaref.toml` with the options below. A row that misses its limit is recorded in the target's log, and the target fails only when a run fails or prints no figure. The wall times are those of the runs on commit 0271aa5 with three cores.
+The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datasheet/`. Each runs `signoff sim signoff/ibaref.toml` with the options below. A row that misses its limit is recorded in the target's log, and the target fails only when a run fails or prints no figure. The wall times of datasheet-tc and datasheet-tc-mismatch are those of the runs on the circuit of commit a2578ec with five and six parallel jobs. The others were not timed in that run, and their times are those of commit 0271aa5 with three cores.
 
 | Target | Benches and options | Runs | Wall time |
 |---|---|---|---|
-| datasheet-tc | tc_trim, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.4,1.5,1.8` | 9 | 7 min 21 s |
-| datasheet-tc-mismatch | tc_trim, `--corner ss_cold,ff_hot --samples 10 --at vdd=1.4,1.5,1.8` | 60 | 40 min 58 s |
+| datasheet-tc | tc_trim, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.4,1.5,1.8` | 9 | 4 min 32 s |
+| datasheet-tc-mismatch | tc_trim, `--corner ss_cold,ff_hot --samples 10 --at vdd=1.4,1.5,1.8` (and the corner rows' runs without mismatch) | 66 | 28 min 14 s |
 | datasheet-spread | supply_current, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27`, then `--corner tt --samples 30` at the same conditions | 34 | 1 min 57 s |
 | datasheet-current | supply_current, `--samples 0 --at temp=0,10,20,27,30,40,50,60,70` at each corner with its own VDDA | 27 | 1 min 44 s |
 | datasheet-steps | trim_steps, `--corner tt,ss_cold,ff_hot --samples 0` | 3 | 1 min 31 s |

@@ -1,6 +1,6 @@
 # Model: start and release levels from the slow ramp
 
-The model's ready output rises t_delay after VDDA rises through v_start and falls as soon as VDDA drops below v_release. The fit takes both levels from a 10 ms ramp of VDDA to the corner's supply, a 4 ms hold and a 10 ms fall to 0 V, run on the extracted core at 0, 27 and 70 C with code 32. Ready means VREF within 1% of its value at the end of the hold.
+The model's ready output rises t_delay after VDDA rises through v_start and falls as soon as VDDA drops below v_release. The fit takes both levels from a 10 ms ramp of VDDA to the corner's supply, an 8 ms hold and a 10 ms fall to 0 V, run on the extracted core at 0, 27 and 70 C with code 32. Ready means VREF within 1% of its value at the end of the hold.
 
 ## What went wrong
 
