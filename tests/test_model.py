@@ -464,3 +464,21 @@ def test_simulation_error_fails_the_run(tmp_path):
     run = fit.Run("supply_v1p5", 27.0, [(0, 0), (fit.RAMP, 1.5)], [(32, 1e-4)], 1e-4)
     with pytest.raises(FitError, match="supply_v1p5"):
         fit.simulate_all([run], corner, tmp_path / "runs", 1)
+
+
+def test_mid_ramp_sets_the_delay_when_it_settles_last():
+    params = dict(PARAMS, s=0.0)
+    corner = fit.Corner("tt", "tt", 1.5, 27.0, 1.8, Path("h"), Path("n"), Path("."))
+    runs = fit.fit_runs(corner)
+    waves = {run.name: stand_in(run, params, corner.vdd if run.name.startswith(("static", "slow")) else run.supply[-1][1])
+             for run in runs}
+    name = fit.mid_name(0.0, 5e-3)
+    assert name == "mid_t0_5ms" and name in waves
+    wave = waves[name]
+    late = 9e-3
+    held = np.where(wave.time < late, 1.3 * wave.vref[-1], wave.vref)
+    waves[name] = fit.Waveform(wave.time, held, wave.vdda)
+    result = fit.fit(corner, waves, nominal=0.22419)
+    rise = fit.crossing(wave.time, wave.vdda, result["params"]["v_start"], 0, late)
+    assert result["params"]["t_delay"] == pytest.approx(late - rise, abs=3e-6)
+    assert result["delays"][name] == max(result["delays"].values())

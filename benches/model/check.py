@@ -220,7 +220,7 @@ def main():
     print(f"v_start_v = {params['v_start']:.4f}")
     print(f"v_release_v = {params['v_release']:.4f}")
     print(f"t_delay_ms = {params['t_delay'] * 1e3:.4f}")
-    for kind in ("ramp", "brown", "slow"):
+    for kind in ("ramp", "brown", "slow", "mid"):
         longest = max(value for name, value in result["delays"].items() if name.startswith(kind))
         print(f"delay_{kind}_ms = {longest * 1e3:.4f}")
     return 0

@@ -38,6 +38,10 @@ WINDOW = 100e-6  # averaging window at the end of a code
 GUARD = 5e-6
 SLOW_RAMP = 10e-3  # as in the startup_slow bench
 SLOW_HOLD = 8e-3  # VREF rings for about 5 ms after a slow ramp at ss, 0 C (design note on the slow ramp)
+# Fresh starts on ramps between the 10 us and 10 ms ones overshoot longest; at ss, 0 C the delay
+# peaks near a 7 ms ramp. A 1 ms ramp is left to the model check.
+MID_RAMPS = (0.3e-3, 3e-3, 5e-3, 7e-3)
+MID_HOLD = 8e-3
 BROWN_LEVEL = 0.5
 BROWN_TIME = 100e-6
 MAX_STEP = 10e-6  # largest time step; edges set their own
@@ -132,7 +136,15 @@ def fit_runs(corner):
         top = SLOW_RAMP + SLOW_HOLD
         supply = [(0, 0), (SLOW_RAMP, corner.vdd), (top, corner.vdd), (top + SLOW_RAMP, 0)]
         runs.append(Run(f"slow_t{temp:g}", temp, supply, [(32, top + SLOW_RAMP)], top + SLOW_RAMP))
+    for temp in FIT_TEMPS:
+        for ramp in MID_RAMPS:
+            stop = ramp + MID_HOLD
+            runs.append(Run(mid_name(temp, ramp), temp, [(0, 0), (ramp, corner.vdd)], [(32, stop)], stop))
     return runs
+
+
+def mid_name(temp, ramp):
+    return f"mid_t{temp:g}_{ramp * 1e3:g}ms".replace(".", "p")
 
 
 def sweep_runs(corner, temps):
@@ -516,8 +528,8 @@ def fit(corner, waves, nominal=None):
         raise FitError(f"the start level {v_start:.4f} V is not below the corner's supply {corner.vdd:g} V")
 
     # DELAY
-    # The longest of the 10 us ramp from a discharged core, the brown-out and the slow ramp, each
-    # from VDDA rising through the start level, so that the model is never ready before the core.
+    # The longest of the ramps from a discharged core, the brown-out and the slow ramp, each from
+    # VDDA rising through the start level, so that the model is never ready before the core.
     delays = {}
     brown = brown_out_start()
     for temp in FIT_TEMPS:
@@ -528,6 +540,11 @@ def fit(corner, waves, nominal=None):
                                                  f"the brown-out of {name}")
         name = f"slow_t{temp:g}"
         delays[f"slow_t{temp:g}"] = start_delay(waves[name], levels[name], v_start, 0, top, name)
+        for ramp in MID_RAMPS:
+            name = mid_name(temp, ramp)
+            wave, stop = waves[name], ramp + MID_HOLD
+            center = started(settled_value(wave.time, wave.vref, stop, f"VREF at the end of {name}"), name)
+            delays[name] = start_delay(wave, center, v_start, 0, stop - GUARD, name)
     t_delay = max(0.0, max(delays.values()))
 
     params.update(v_start=v_start, v_release=v_release, t_delay=t_delay)

@@ -21,3 +21,14 @@ During a slow ramp CA passes C·dV/dt (about 0.13 nA at 140 V/s) into MA, and MD
 
 - The fit holds the top of its slow ramps for 8 ms instead of 4 ms, and keeps its 30 uV limit, so it reads VREF after the ringing has died out (0.9 uV over the last millisecond at ss, 0 C).
 - The circuit is unchanged. A smaller mirror ratio from MA to MD would shorten the kick during slow ramps, but it would also cut the discharge after a dip that the brownout rows need.
+
+## Ramps between 10 us and 10 ms
+
+The same CI run's model check found the model ready 0.06 ms before the core after its 1 ms ramp at ss, 0 C. On a fresh start VREF overshoots and settles from above, and the overshoot lasts longest on ramps of a few milliseconds, which the fit did not run. Ramps from 0 to 1.4 V on copies of the fit's deck (extracted core, ss, 0 C, code 32, run directly in ngspice outside the make targets) gave these times from VDDA rising through the start level (1.085 V) to VREF staying within 1%:
+
+| Ramp | 10 us (fit) | 0.1 ms | 0.3 ms | 1 ms | 2 ms | 3 ms | 5 ms | 6 ms | 7 ms | 8 ms | 9 ms |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Delay | 1.51 ms | 1.50 ms | 1.52 ms | 1.58 ms | 1.65 ms | 1.78 ms | 2.10 ms | 2.20 ms | 2.23 ms | 2.11 ms | 1.48 ms |
+| Peak VREF | | 281 mV | 269 mV | 255 mV | 254 mV | 250 mV | 245 mV | 243 mV | 241 mV | 240 mV | 239 mV |
+
+The fit now also runs ramps of 0.3, 3, 5 and 7 ms at 0, 27 and 70 C and takes the longest delay of all its runs. The 1 ms ramp stays the model check's own case. With them the check gives t_delay 2.33 ms at ss_cold, 1.89 ms at tt and 1.31 ms at ff_hot, and the model is never ready early (`signoff sim signoff/ibaref.toml model_check --corner ss_cold,tt,ff_hot`, extracted core, on the sources of this fix).
