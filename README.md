@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -20,34 +20,34 @@ The whole circuit runs as transistors at every corner and on mismatch samples, w
 
 ## Results
 
-Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit 7b497e5, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
+Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit adb8b36, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
 
 | Row | Limit | Extracted core |
 |---|---|---|
 | VREF error after the FSM's trim search, typical corner (trim_loop_typical) | at most 2% | 0.13% |
 | VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.30% (ff_hot) |
-| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.62% |
-| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **205.8 ppm/C, missed** (1 of 30 runs above; 165.2 to 205.8) |
+| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.46% |
+| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **213.2 ppm/C, missed** (4 of 30 runs above; 164.6 to 213.2) |
 | Box TC after trim, stretch goal | at most 80 ppm/C | missed (printed only) |
 | Line sensitivity, 1.4 to 1.8 V, 27 C | at most 4 %/V | 0.99 %/V (ss_cold) |
-| Core supply current, comparator off, tt | at most 100 nA | 45.6 nA |
-| Settling after a 10 us supply ramp | at most 2 ms | 1.54 ms (ss_cold), 0.19 ms (tt), 0.044 ms (ff_hot) |
+| Core supply current, comparator off, tt | at most 100 nA | 45.7 nA |
+| Settling after a 10 us supply ramp | at most 2 ms | 1.52 ms (ss_cold), 0.20 ms (tt), 0.043 ms (ff_hot) |
 | Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0 ms at every corner |
 | Smallest trim step | positive | 0.133% (ss_cold) |
 | Largest trim step | at most 1.0% | 0.770% (ff_hot) |
 | Comparator offset, sigma of 30 samples (comparator schematic) | at most 0.5 mV | 0.298 mV |
-| Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.34 mV (ff_hot), 0.17 mV (tt), 0.09 mV (ss_cold) |
+| Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.23 mV (ff_hot), 0.23 mV (tt), 0.13 mV (ss_cold) |
 | FSM testbench around the model: failures, cases (fsm_bench) | 0 failures, at least 64 cases | 0 failures in 101 cases |
 | FSM reset test in Icarus: unknown outputs, bits checked (fsm_reset) | 0 unknown, at least 1 checked | 0 unknown of 242 |
 | OpenROAD flow on sky130_fd_sc_hd: route violations | 0 | 0 |
 | Setup and hold slack, slow Liberty corner, 5% derate | at least 0 ns | 27.92 ns, 0.77 ns |
 | Setup and hold slack, fast Liberty corner, 5% derate | at least 0 ns | 29.42 ns, 0.24 ns |
 
-The trimmed-TC row is missed after three recorded design attempts. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and a mismatch sample that is trimmed by the PTAT trim term gains tilt on top (design notes on the three TC attempts). On the schematic the worst of the same 30 runs was 201.1 ppm/C (commit bb02c78). The row binds at tt only; at ss_cold and ff_hot the trimmed TC is higher (datasheet).
+The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The start-up's new devices change the kit's mismatch draws, so the 30 CI runs differ from earlier ones (205.8 ppm/C worst on commit 7b497e5). The row binds at tt only. The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C, and stand in `signoff/pending` with the analysis.
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.02% of the bench-started reference and at 94.7% to 104.1% of the nominal, VREF with VDDD unpowered within 0.07% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0004% of its forced-start reference and at 94.3% to 104.8% of the nominal. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 0.99 ms at tt, 2.56 ms at ss_cold and 0.42 ms at ff_hot, set at ss_cold by the slower return of the core after a brown-out (design note on the core's restart after a brown-out). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.039 mV of the core at every corner (model_temp_error, `signoff sim` of model_check at each corner on commit 09518d9, extracted core; design note on the model's level over temperature). The table's model_agreement figures come from the earlier quadratic fit, and in the same runs of the new fit they are 0.23 mV at tt, 0.13 mV at ss_cold and 0.23 mV at ff_hot. The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
 The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (design note on the VREF level).
 
@@ -68,7 +68,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 14 minutes 2 seconds of wall time on 8 cores (commit 68dabba; 15 minutes 25 seconds on commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit adb8b36 with an empty HOME it took 21 minutes 58 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults 2.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (38 of 41 rows met, the trimmed TC and the two corner TC rows open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all seven planted faults caught, and 219 project tests passed.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 
@@ -76,7 +76,7 @@ The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.
 
 ## Sign-off
 
-`signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner. Two model rows hold the model's ready low while the core's VREF is still outside 1% of its settled value, and the model's VREF at code 32 within 1 mV of the core from 0 to 70 C, at temperatures that the fit does not use.
+`signoff` judges the project against the locked limits of the specification (`signoff/ibaref.limits.toml`, an unchanged copy of the locked file). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. Next to the locked rows, `signoff/ibaref.toml` holds rows of the project's own: DONE high and FAIL low after the FSM's search at every corner, VREF at the end of both start-up runs within 1% of a run started by the bench and within 80% to 120% of the nominal (so a core that stays in its zero-current or high-current state fails), and VREF with VDDD unpowered within 1% of the code-32 value. The start-up margin rows hold the same two start-up limits on 10 mismatch samples at ss_cold and ff_hot, and a decision row holds the comparator at the widest and smallest inputs of the search at every corner. The brownout rows hold VREF's return after dips of VDDA to 2 ms at every corner and on 10 samples at ss_cold and ff_hot, with no dip left unreturned, and two rows hold the trimmed TC at ss_cold and ff_hot to 200 ppm/C at 1.5 V. Two model rows hold the model's ready low while the core's VREF is still outside 1% of its settled value, and the model's VREF at code 32 within 1 mV of the core from 0 to 70 C, at temperatures that the fit does not use.
 
 Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), the discharge device MD left out of the schematic and the layout (brownout_return), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
 

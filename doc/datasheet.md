@@ -83,7 +83,7 @@ Every figure names one of these runs.
 
 | Run | What was run | Netlist |
 |---|---|---|
-| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 7b497e5, 2026-12-24. The circuit is that of commit 67df4ac, whose CI run gave the same figures except the trim steps, which trim_steps now reads after 3 ms at each code instead of 0.5 ms | Extracted core (capacitance only), comparator schematic; the model in Icarus |
+| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit adb8b36, 2026-12-25 | Extracted core (capacitance only), comparator schematic; the model in Icarus |
 | Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
 
 The model's figures are marked as such; every other figure comes from transistors.
@@ -96,16 +96,19 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 |---|---|---|---|---|---|---|---|
 | VREF after trim | FSM search, 1.5 V, 27 C | 223.52 (ff) | 223.90 | 223.90 | mV | | CI |
 | VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
-| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.04 | | 0.62 | % | at most 2 | CI |
-| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 165.2 | | **205.8** | ppm/C | at most 200 | CI |
+| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.01 | | 0.46 | % | at most 2 | CI |
+| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 164.6 | | **213.2** | ppm/C | at most 200 | CI |
 | Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.6 | 174.6 | 334.2 (ss) | ppm/C | tt only | Datasheet |
 | Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
-| Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.6 | 78.1 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
+| Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.7 | 78.2 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
 | Core current, comparator off | 0 to 70 C, corner's VDDA | 4.71 (ss, 0 C) | 8.59 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
-| Settling after a 10 us VDDA ramp | to within 1% of final | 0.044 (ff) | 0.19 | 1.54 (ss) | ms | at most 2 | CI |
+| Settling after a 10 us VDDA ramp | to within 1% of final | 0.043 (ff) | 0.20 | 1.52 (ss) | ms | at most 2 | CI |
+| Return after a VDDA dip | dips to 1.2 V down to 0 V for 100 us and to 0 V for 20 us, 10 us edges, into 1% | 0.042 (ff) | 0.19 | 1.54 (ss) | ms | | CI |
+| Return after a VDDA dip, mismatch | the same, 10 samples at ss_cold and ff_hot | 0.043 (ff) | | 1.65 (ss) | ms | | CI |
+| Shallowest dip that collapses the loop | 100 us, core current under a tenth | 0.7 | 0.7 | 0.7 | V | | CI |
 | Start-up on a 10 ms VDDA ramp | time after the ramp's end | 0 | 0 | 0 | ms | at most 2 | CI |
 | Settling after VDDD rises 3 ms late | to within 1% of the code-32 value | 0.012 (ff) | 0.021 | 0.21 (ss) | ms | | CI |
-| VREF with VDDD off | against the code-32 value | 0 (ff) | 0.00004 | 0.067 (ss) | % | | CI |
+| VREF with VDDD off | against the code-32 value | 0.00004 (ff) | 0.00013 | 0.116 (ss) | % | | CI |
 | Smallest trim step | of 63, against VREF at the lower code | 0.133 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
 | Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
 | Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
@@ -142,9 +145,9 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 
 | Corner | VDDA | No mismatch | 10 mismatch samples | Samples above 200 ppm/C | Run |
 |---|---|---|---|---|---|
-| tt | 1.4 V | 180.3 | 172.4 to 205.8 | 1 | Datasheet, CI |
-| tt | 1.5 V | 174.0 | 171.9 to 198.4 | 0 | Datasheet, CI |
-| tt | 1.8 V | 165.4 | 165.2 to 179.6 | 0 | Datasheet, CI |
+| tt | 1.4 V | 181.0 | 171.7 to 213.2 | 3 | Datasheet, CI |
+| tt | 1.5 V | 174.6 | 170.0 to 205.6 | 1 | Datasheet, CI |
+| tt | 1.8 V | 165.4 | 164.6 to 183.3 | 0 | Datasheet, CI |
 | ss_cold | 1.4 V | 334.2 | 304.3 to 372.4 | 10 | Datasheet |
 | ss_cold | 1.5 V | 325.3 | 295.5 to 362.5 | 10 | Datasheet |
 | ss_cold | 1.8 V | 299.4 | 269.9 to 336.4 | 10 | Datasheet |
@@ -152,9 +155,9 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 | ff_hot | 1.5 V | 207.1 | 168.2 to 208.1 | 6 | Datasheet |
 | ff_hot | 1.8 V | 208.0 | 166.3 to 207.7 | 6 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C.
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 213.2 ppm/C (tt, 1.4 V, sample 1), and 4 of the 30 runs are above 200 ppm/C (CI). The mismatch draws differ from those of the earlier CI runs (205.8 ppm/C worst), because the start-up's new devices change the order in which the kit draws them. The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C.
 
-The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt).
+The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt). The mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that no trim removes (design note on the sixth TC attempt).
 
 ## Trim procedure
 
@@ -173,9 +176,19 @@ FAIL is asserted in two cases:
 
 A part with FAIL asserted is not trimmed and must be rejected, after the tester has checked that VDDA, the temperature and VTARGET were right. A rising edge of START starts a new search from code 32, but no run covers a repeated search. The CI runs ended with DONE high and FAIL low at every corner and on every mismatch sample.
 
-## Start-up after a brown-out
+## Start-up and supply dips
 
-The settling figures above start from a discharged core. After a dip of VDDA to 0.5 V for 100 us the core comes back more slowly, because the start-up's kick node is not discharged by the dip. Measured by the model's fit from the end of the rise into 1% of the settled VREF: 2.55 ms at ss, 0 C (against 1.53 ms from 0 V), 0.99 ms at tt, 0 C and 0.29 ms at tt, 27 C (extracted core, `signoff sim signoff/ibaref.toml model_check`, commit 92721a1, 2026-12-24). A system that sequences on VREF after a brown-out should wait for the model's delay given below.
+On a fresh start VREF overshoots and settles from above. At ss, 0 C it peaks at 239 to 281 mV on ramps of 0.1 to 9 ms, and it is inside 1% of its final value 1.5 to 2.2 ms after VDDA passes 1.085 V, longest on ramps near 7 ms (design note on the ringing after slow ramps). A load that needs VREF inside 1% should wait for the model's t_delay below after VDDA rises through v_start.
+
+After VDDA dips, a discharge device in the start-up pulls the kick node to VSS on the rise, so the core restarts as it does from 0 V. The brownout bench dips VDDA from the corner's supply to 1.2, 1.0, 0.8, 0.7, 0.6, 0.5 and 0 V for 100 us and to 0 V for 20 us, with 10 us edges, 3.5 ms apart, and times VREF's return into 1% of its value before the first dip from the start of each rise (CI, extracted core).
+
+| Corner | Longest return | Shallowest dip that collapses the loop | Longest return, 10 mismatch samples |
+|---|---|---|---|
+| tt | 0.19 ms | 0.7 V | |
+| ss_cold | 1.54 ms | 0.7 V | 1.65 ms |
+| ff_hot | 0.042 ms | 0.7 V | 0.043 ms |
+
+The dips to 1.2 and 1.0 V leave the loop running at ff_hot, and their rise kicks it again without a latch on any sample. Without the discharge device the return after a dip to 0.5 V at ss, 0 C took 2.6 ms (design note on the core's restart after a brown-out).
 
 ## Behavioural model
 
@@ -189,18 +202,18 @@ while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises
 |---|---|---|---|---|
 | v0 | 223.89 | 216.40 | 231.40 | mV |
 | a1 | -41.26 | -7.51 | -53.73 | uV/K |
-| a2 | -3.232 | -4.736 | -1.001 | uV/K² |
-| a3 | 68.44 | 45.53 | 76.52 | nV/K³ |
-| a4 | -29.8 | 300.2 | -145.8 | pV/K⁴ |
+| a2 | -3.232 | -4.738 | -1.002 | uV/K² |
+| a3 | 68.47 | 45.72 | 76.53 | nV/K³ |
+| a4 | -30.2 | 297.0 | -145.8 | pV/K⁴ |
 | n0 | 1.2707 | 1.2627 | 1.2845 | |
 | n1 | 4.07 | 3.64 | 4.72 | 1e-3/K |
 | b | 29.86 | 30.58 | 28.79 | units |
 | s | 1.99 | 2.17 | 1.92 | mV/V |
-| v_start | 1.098 | 1.096 | 1.188 | V |
-| v_release | 1.034 | 1.083 | 1.188 | V |
-| t_delay | 0.99 | 2.56 | 0.42 | ms |
+| v_start | 1.036 | 1.085 | 1.188 | V |
+| v_release | 1.036 | 1.085 | 1.188 | V |
+| t_delay | 1.89 | 2.33 | 1.31 | ms |
 
-Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from `signoff sim signoff/ibaref.toml model_check` at each corner on commit 09518d9 (extracted core, model in Icarus).
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from model_check in CI on a clean clone of commit adb8b36 (extracted core, model in Icarus). t_delay is set at every corner by a fresh start on a ramp of a few milliseconds, where VREF overshoots longest (design note on the ringing after slow ramps).
 
 | Check | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -208,7 +221,7 @@ Each set is fitted at its corner's process with the temperature and supply terms
 | Largest difference at code 32 and the corner's supply, 5 to 65 C in 10 C steps, which the fit does not use (model_temp_error) | 0.031 mV (5 C) | 0.039 mV (5 C) | 0.017 mV (65 C) | 1 mV, project row |
 | Time that ready is high while the core's VREF is outside 1% of its settled value (model_ready_not_early) | 0 ms | 0 ms | 0 ms | 0 ms, project row |
 
-The ready check covers the fit's ramps and brown-outs and a 1 ms ramp with a dip to 0.7 V that the fit does not use.
+The ready check covers the fit's ramps (10 us, 0.3, 3, 5, 7 and 10 ms) and brown-outs, and a 1 ms ramp with a dip to 0.7 V that the fit does not use.
 
 ## Trim controller
 
@@ -257,4 +270,4 @@ The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datash
 | datasheet-steps | trim_steps, `--corner tt,ss_cold,ff_hot --samples 0` | 3 | 1 min 31 s |
 | datasheet-plots | `python3 doc/plots/datasheet_plots.py` | | 2 s |
 
-`make datasheet` runs them all. The mismatch samples use signoff's fixed seeds, the same draws as CI's samples at tt. The datasheet runs repeat CI's figures where they overlap (core current 45.62 nA at tt, and every trim step).
+`make datasheet` runs them all. The mismatch samples use signoff's fixed seeds, the same draws as CI's samples at tt. The datasheet runs repeat CI's figures where they overlap (core current 45.68 nA at tt, every trim step, and the trimmed TC at ss_cold and ff_hot at 1.5 V).
