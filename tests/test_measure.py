@@ -281,3 +281,88 @@ def test_dips_hold_count_must_match_the_dips(tmp_path):
     figures, clean = run_case("dips", tmp_path, edit=holds)
     assert not clean
     assert "return_ms" not in figures
+
+
+# SUPPLY REJECTION
+@pytest.mark.parametrize("supply, vref, phase", [("10m", "20u", 40), ("20m", "20u", 220), ("10m", "5u", -75)])
+def test_psrr_fits_the_ripple(tmp_path, supply, vref, phase):
+    to_si = lambda text: float(text.replace("m", "e-3").replace("u", "e-6"))
+    edit = lambda text: text.replace("set ripple_applied = 10m", f"set ripple_applied = {supply}")
+    figures, clean = run_case("psrr", tmp_path, {"supply_ripple": supply, "vref_ripple": vref, "phase": phase}, edit=edit)
+    assert clean
+    assert figures["psrr_1khz_db"] == pytest.approx(20 * math.log10(to_si(supply) / to_si(vref)), abs=0.01)
+    assert figures["vref_ripple_1khz_uv"] == pytest.approx(1e6 * to_si(vref), rel=1e-3)
+    assert figures["vdda_ripple_1khz_mv"] == pytest.approx(1e3 * to_si(supply), rel=1e-3)
+
+
+def test_psrr_ignores_drift(tmp_path):
+    steady, _ = run_case("psrr", tmp_path, {"drift": 0})
+    drifting, clean = run_case("psrr", tmp_path, {"drift": "2m"})
+    assert clean
+    assert drifting["psrr_1khz_db"] == pytest.approx(steady["psrr_1khz_db"], abs=0.01)
+
+
+@pytest.mark.parametrize("params", [{"stop": "5m"}, {"supply_ripple": 0}, {"level": 0.1}, {"vref_ripple": 0}])
+def test_psrr_bad_run_fails(tmp_path, params):
+    figures, clean = run_case("psrr", tmp_path, params)
+    assert not clean
+    assert "psrr_1khz_db" not in figures
+
+
+@pytest.mark.parametrize("line", ["set window_from = 2m", 'set band = "1khz"', "set ripple_freq = 1k"])
+def test_psrr_missing_setting_fails(tmp_path, line):
+    figures, clean = run_case("psrr", tmp_path, edit=lambda text: text.replace(line + "\n", ""))
+    assert not clean
+    assert not any(name.startswith("psrr_") for name in figures)
+
+
+def test_psrr_window_of_part_periods_fails(tmp_path):
+    edit = lambda text: text.replace("set window_periods = 4", "set window_periods = 3.5")
+    figures, clean = run_case("psrr", tmp_path, edit=edit)
+    assert not clean
+    assert "psrr_1khz_db" not in figures
+
+
+# OUTPUT NOISE
+BOLTZMANN = 1.38064852e-23
+CHARGE = 1.6021766208e-19
+
+
+def diode_noise(current, corner, low, high):
+    resistance = BOLTZMANN * 300.15 / (CHARGE * current)
+    shot = 2 * CHARGE * current
+    if high is None:
+        return resistance * math.sqrt(shot * (1 + corner / low))
+    return resistance * math.sqrt(shot * ((high - low) + corner * math.log(high / low)))
+
+
+@pytest.mark.parametrize("current, corner", [(1e-6, 100), (1e-6, 0), (4e-6, 3000)])
+def test_noise_integrates_shot_and_flicker(tmp_path, current, corner):
+    figures, clean = run_case("noise", tmp_path, {"current": current, "flicker_corner": corner})
+    assert clean
+    assert figures["op_error_mv"] < 1e-3
+    assert figures["noise_01_10hz_uv"] == pytest.approx(1e6 * diode_noise(current, corner, 0.1, 10), rel=1e-3)
+    assert figures["noise_10hz_100khz_uv"] == pytest.approx(1e6 * diode_noise(current, corner, 10, 1e5), rel=1e-3)
+    assert figures["noise_1khz_nv_rthz"] == pytest.approx(1e9 * diode_noise(current, corner, 1e3, None), rel=1e-3)
+
+
+def test_noise_op_away_from_the_transient_fails(tmp_path):
+    edit = lambda text: text.replace('set vref_settled = "$&vref_tail"', "set vref_settled = 0.5")
+    figures, clean = run_case("noise", tmp_path, edit=edit)
+    assert not clean
+    assert "noise_10hz_100khz_uv" not in figures
+
+
+def test_noise_without_settled_vref_fails(tmp_path):
+    figures, clean = run_case("noise", tmp_path, edit=lambda text: text.replace('set vref_settled = "$&vref_tail"', ""))
+    assert not clean
+    assert "noise_01_10hz_uv" not in figures
+
+
+def test_noise_negative_density_fails(tmp_path):
+    # A negative resistance has a negative thermal density, as the kit gives a fully-on thick-oxide switch.
+    # Behind a capacitor it leaves the .op alone and drives the density above 10 Hz below zero.
+    branch = "Rdda vdda 0 1k\nRnegative vref blocked -1k\nCblocked blocked 0 1u"
+    figures, clean = run_case("noise", tmp_path, edit=lambda text: text.replace("Rdda vdda 0 1k", branch))
+    assert not clean
+    assert not any(name.startswith("noise_") for name in figures)
