@@ -85,6 +85,7 @@ Every figure names one of these runs.
 |---|---|---|
 | CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 7b497e5, 2026-12-24. The circuit is that of commit 67df4ac, whose CI run gave the same figures except the trim steps, which trim_steps now reads after 3 ms at each code instead of 0.5 ms | Extracted core (capacitance only), comparator schematic; the model in Icarus |
 | Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
+| Rejection and noise | `signoff sim signoff/ibaref.toml psrr --corner CORNER --samples 0`, and the same for noise, one corner at a time, on commit 432c176, 2026-12-25 | Extracted core (capacitance only), comparator schematic |
 
 The model's figures are marked as such; every other figure comes from transistors.
 
@@ -110,6 +111,12 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
 | Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
 | VREF excursion at a strobe | largest of the search, 1.5 V, 27 C | 0.036 (ss) | 0.054 | 0.080 (ff) | mV | | CI |
+| Supply rejection, 100 Hz | 10 mV on VDDA, code 32 | 44.6 (ss) | 53.7 | 53.7 | dB | stretch, at least 60 | Rejection and noise |
+| Supply rejection, 1 kHz | 10 mV on VDDA, code 32 | 36.8 (ss) | 48.5 | 49.3 (ff) | dB | | Rejection and noise |
+| Supply rejection, 10 kHz | 10 mV on VDDA, code 32 | 38.4 (ss) | 39.0 | 44.0 (ff) | dB | | Rejection and noise |
+| Output noise, 0.1 to 10 Hz | .noise, code 32 | 3.76 | 3.76 | 6.63 (ss) | uV rms | | Rejection and noise |
+| Output noise, 10 Hz to 100 kHz | .noise, code 32 | 34.9 | 34.9 | 40.1 (ss) | uV rms | | Rejection and noise |
+| Output noise density, 1 kHz | .noise, code 32 | 222 (ff) | 310 | 521 (ss) | nV/√Hz | | Rejection and noise |
 
 The specification bounds the core current at tt, 1.5 V and 27 C alone. The current rises about 34 times from 0 to 70 C at tt, and the core draws more than 100 nA above about 32 C at ff_hot, 43 C at tt and 55 C at ss_cold (Figure 3).
 
@@ -155,6 +162,24 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 205.8 ppm/C (tt, 1.4 V, sample 2), and 1 of the 30 runs is above 200 ppm/C (CI). The row stays open after three recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C.
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt).
+
+## Supply rejection and noise
+
+Both benches hold the core at code 32 with the trim bus low, as the other benches do, with the 2 pF next stage on VREF, at each corner's own VDDA and temperature.
+
+The psrr bench ramps VDDA in 10 us and lets the core settle for 6 ms. It then drives a 10 mV sine on the VDDA source, which reaches the pin through the supply's 100 Ohm, for 4 ms at 10 kHz, 7 ms at 1 kHz and 24 ms at 100 Hz. The rejection is the VDDA ripple over the VREF ripple at the ripple frequency, from a fit of offset, slope, sine and cosine over 10, 4 and 2 whole periods that start 3 ms into each burst. It is a transient figure at the loop's working point, and no `.ac` is used.
+
+The noise bench settles the core in a 6 ms transient and guides the `.op` into the same state with a nodeset of PB, NG, NM, X and VREF from its end. The run stops unless the `.op` gives VREF within 0.1 mV of the transient (design note on .noise at the working operating point). The noise is the output noise of `.noise` at that point, integrated by ngspice over each band. It is a small-signal figure and not a transient one, so it holds the thermal, shot and flicker noise of the kit's devices and nothing of start-up, trim or supply events.
+
+| Corner | Rejection, 100 Hz | 1 kHz | 10 kHz | Noise, 0.1 to 10 Hz | 10 Hz to 100 kHz | Density at 1 kHz |
+|---|---|---|---|---|---|---|
+| tt | 53.7 dB | 48.5 dB | 39.0 dB | 3.76 uV rms | 34.9 uV rms | 310 nV/√Hz |
+| ss_cold | 44.6 dB | 36.8 dB | 38.4 dB | 6.63 uV rms | 40.1 uV rms | 521 nV/√Hz |
+| ff_hot | 49.5 dB | 49.3 dB | 44.0 dB | 4.61 uV rms | 35.8 uV rms | 222 nV/√Hz |
+
+Every figure comes from the rejection and noise runs (`signoff sim` of psrr and noise at each corner, commit 432c176, extracted core). The `.op` agreed with the transient within 0.006 mV at every corner.
+
+The stretch goal of 60 dB at 100 Hz is missed at every corner. The paper that the topology follows quotes 58.7 dB at 100 Hz ("Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients", Dai and Lin). At tt the 100 Hz figure is the DC rejection that the line sensitivity gives (0.89 %/V is 54.0 dB). At ss_cold the loop's own response peaks near 1 kHz, so the rejection there is lower than at 10 kHz (design note on the core's supply rejection).
 
 ## Trim procedure
 
