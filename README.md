@@ -49,6 +49,8 @@ The first run with every row on the extracted core (commit 9495376) missed the s
 
 The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
+Supply rejection and noise are stretch rows of the project that gate nothing. The psrr bench puts a 10 mV ripple on VDDA after the core has settled and gives 53.7 dB at 100 Hz at tt (44.6 dB at ss_cold, 49.5 dB at ff_hot), short of the 60 dB goal, and the noise bench gives 3.76 uV rms from 0.1 to 10 Hz at tt from `.noise` at the working operating point (datasheet, `signoff sim` of psrr and noise at each corner on commit 432c176, extracted core).
+
 The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (design note on the VREF level).
 
 ## Layout
