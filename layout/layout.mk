@@ -1,19 +1,27 @@
 # LAYOUT
-# The core is drawn by one Magic script with the kit's device generators.
-LAYOUT_GDS := build/layout/ibaref_core.gds
+# The core and the comparator are each drawn by one Magic script with the kit's device generators.
+LAYOUT_GDS := build/layout/ibaref_core.gds build/layout/ibaref_comparator.gds
+LAYOUT_LVS := build/layout/ibaref_comparator.lvs.spice
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 
 # Magic drops to its prompt on a script error, so stdin is closed and an old GDS removed first.
-$(LAYOUT_GDS): layout/ibaref_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ibaref_core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	@test -s $@
 
-# The README picture, committed
+# LVS reads the comparator's schematic without its estimated wire loads (Cw*), which the drawn
+# wires replace. The committed netlist keeps them for the runs that still simulate the schematic.
+build/layout/ibaref_comparator.lvs.spice: spice/ibaref_comparator.spice
+	@mkdir -p build/layout
+	grep -v '^Cw' $< > $@
+	@test $$(grep -c '^C' $@) -eq 0
+
+# The README pictures, committed
 layout-png: $(LAYOUT_GDS)
-	$(PYTHON_EXE) doc/plots/layout_png.py
+	$(PYTHON_EXE) doc/plots/layout_png.py $(notdir $(basename $(LAYOUT_GDS)))

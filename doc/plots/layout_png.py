@@ -1,11 +1,10 @@
-# Writes doc/img/ibaref_core.png, the committed picture of the drawn core, from build/layout/ibaref_core.gds.
+# Writes doc/img/CELL.png, the committed picture of a drawn cell, from build/layout/CELL.gds.
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-GDS = Path("build/layout/ibaref_core.gds")
-PNG = Path("doc/img/ibaref_core.png")
+CELLS = ["ibaref_core", "ibaref_comparator"]
 
 # LAYERS
 # sky130 GDS layer, datatype, fill colour, stipple index (0 solid, 1 hollow, higher are hatches)
@@ -22,14 +21,16 @@ LAYERS = [
 ]
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"missing {GDS}: run make layout first")
+def picture(cell):
+    gds = Path(f"build/layout/{cell}.gds")
+    png = Path(f"doc/img/{cell}.png")
+    if not gds.is_file():
+        sys.exit(f"missing {gds}: run make layout first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(GDS), False)
+    view.load_layout(str(gds), False)
     view.clear_layers()
     for name, layer, datatype, colour, stipple in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -41,9 +42,16 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 900, 900)
-    print(f"wrote {PNG} ({PNG.stat().st_size} bytes)")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), 900, 900)
+    print(f"wrote {png} ({png.stat().st_size} bytes)")
+
+
+def main():
+    for cell in sys.argv[1:] or CELLS:
+        if cell not in CELLS:
+            sys.exit(f"unknown cell {cell}: expected one of {', '.join(CELLS)}")
+        picture(cell)
 
 
 if __name__ == "__main__":
