@@ -483,7 +483,7 @@ foreach {net x y} [list VDDD $xguard $ytop_guard VSS $xouter $ytop_outer] {
 }
 
 # LABELS
-# Ports at the top edge on m3; the probed inner nets on their trunks
+# Ports on m3 at the top edge, probed inner nets on their trunks
 proc pin {net layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $net c $layer

@@ -59,13 +59,37 @@ The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device genera
 
 `signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (231 devices, 9 ports), and the core current at tt from its extracted netlist (45.68 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from `signoff run signoff/ibaref_core.toml` on commit 683b673 (extracted), whose layout is that of the commits after it. The wiring in the extracted netlist of that run is 2.39 pF in all, of which 0.77 pF is on X, 0.27 pF on PB, 0.10 pF on VREF, 0.12 pF on KICK and 0.07 pF on ARM. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
 
+![Drawn comparator](doc/img/ibaref_comparator.png)
+
+The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `make layout` also writes `build/layout/ibaref_comparator.gds`. It is 128.3 um by 140.9 um (18,077 um2). An n-tap ring in its own nwell on VDDD runs round the cell's p-tap ring as a guard, so that carriers from the comparator are collected before they reach the VDDA core. The matched devices are placed as follows:
+
+- The input pair is a common-centroid quad of four-finger units, ABBA over BAAB, with 16 fingers of 10.94 um a side and a dummy finger on VDDD at both ends of each row.
+- The load stacks (MLA, MLB, MXA, MXB) are placed one segment a slot in the same pattern, with segments 1 and 2 of each stack on one row and 3 and 4 on the next, and short dummies on VSS at the row ends.
+- M1 and M2 are interdigitated ABBA between M3 and M4, and the reset devices and M5, M6 are mirrored about the StrongARM's centre. The MOS capacitors on OA and OB share one row.
+
+The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) have their own entries in the size table and sit at the right end of their rows, where there is room for more. Tracks and trunks are laid out in groups (input side, preamplifier outputs, StrongARM nodes, logic) with a VSS shield between groups, because the first drawing without them had a systematic offset of 1.1 mV (design note on the comparator layout's coupling).
+
+`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone and ends SIGNOFF PASS. LVS reads the schematic without its five estimated wire loads (`build/layout/ibaref_comparator.lvs.spice`, written by `make layout`), because an ideal capacitor can't be drawn and `signoff/ibaref.toml` still simulates the schematic with them.
+
+| Check | Result |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
+| LVS | 64 devices and 7 ports match |
+| Wiring in the extracted netlist | 1.75 pF |
+| Offset, sigma of 30 samples, tt, extracted (limit 0.5 mV) | 0.388 mV, mean 0.077 mV (0.298 mV on the schematic) |
+| Offset, sigma of 300 samples, tt, extracted | 0.391 mV, mean 0.013 mV (0.362 mV on the schematic) |
+| Offset without mismatch, tt, ss_cold, ff_hot, extracted | -0.005, -0.025, 0.045 mV |
+| Kick on INP at the strobe, tt, ss_cold, ff_hot, extracted | 0.17, 0.12, 0.22 mV (0.036, 0.010, 0.072 mV on the schematic) |
+
+The DRC, LVS, wiring and 30-sample figures come from `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9 (extracted comparator, capacitance only), whose layout is that of the commits after it, and the 300-sample figure from `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner tt --samples 300 -j 2` on the same commit, outside CI. The 30 samples draw their mismatch in the order of the extracted devices, which differs from the schematic's, so the two sigmas come from different draws. The figures without mismatch come from `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner tt --samples 0` and, at ss_cold and ff_hot, from the same deck run directly in ngspice on that extracted netlist, outside CI (design note on signoff sim of the comparator alone).
+
 ## Getting started
 
 The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts, Python 3 with pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up and checking on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
+| `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the GDS of the core and the comparator with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
 `.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone with an empty HOME it took 14 minutes 2 seconds of wall time on 8 cores (commit 68dabba; 15 minutes 25 seconds on commit 7b497e5), of which the specification rows of `signoff/ibaref.toml` take about 12 minutes, its five planted faults under 1.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (32 of 33 rows met, the trimmed TC open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all six planted faults caught, and 138 project tests passed.
@@ -80,7 +104,7 @@ The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.
 
 Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), the discharge device MD left out of the schematic and the layout (brownout_return), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
 
-`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic. Because that configuration still lists a schematic, signoff labels its rows "met on the schematic", although the core in every one of them is the extracted layout.
+`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist), and `signoff/ibaref_comparator.toml` that of the drawn comparator (DRC, LVS and the offset sigma on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic. Because that configuration still lists a schematic, signoff labels its rows "met on the schematic", although the core in every one of them is the extracted layout.
 
 While designing, one bench at one corner is run with `signoff sim signoff/ibaref.toml BENCH --corner tt`.
 
@@ -118,6 +142,6 @@ The FSM (`rtl/ibaref_trim_fsm.sv`) drives the top level's trim bus and comparato
 | `benches/` | ngspice decks of every row, their shared fixtures and the measurement code (`benches/measure/`), the model's fit and check (`benches/model/`) and the FSM's testbench and reset test (`benches/logic/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the measurement, fit, flow-report and plot code and of the FSM in cosimulation, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `layout/` | Magic script of the drawn core and its make rules |
+| `layout/` | Magic scripts of the drawn core and comparator and their make rules |
 | `flow/` | OpenROAD flow set-up of the FSM on sky130_fd_sc_hd and its report reader |
 | `doc/` | Datasheet and its run targets, design review table, the notes on design failures, and the plots and layout picture with their generators |

@@ -4,7 +4,7 @@ IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on doma
 
 At production test a successive-approximation controller (ibaref_trim_fsm, RTL) finds the code against a target that the tester forces, with a comparator that is powered only during trim. The code leaves the controller on pins for the chip's fuses.
 
-The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator and the trim-bus buffers are schematics.
+The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too and meets its offset row on its own extracted netlist, but the runs of the whole circuit below still simulate its schematic. The trim-bus buffers are schematics.
 
 ## Block diagram
 
@@ -85,6 +85,7 @@ Every figure names one of these runs.
 |---|---|---|
 | CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit 7b497e5, 2026-12-24. The circuit is that of commit 67df4ac, whose CI run gave the same figures except the trim steps, which trim_steps now reads after 3 ms at each code instead of 0.5 ms | Extracted core (capacitance only), comparator schematic; the model in Icarus |
 | Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
+| Comparator | `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9, 2026-12-25, the drawn comparator alone | Extracted comparator (capacitance only) |
 
 The model's figures are marked as such; every other figure comes from transistors.
 
@@ -109,6 +110,7 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | Smallest trim step | of 63, against VREF at the lower code | 0.133 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
 | Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
 | Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
+| Comparator offset, drawn | sigma of 30 samples, tt (mean 0.077 mV) | | 0.388 | | mV | at most 0.5 | Comparator |
 | VREF excursion at a strobe | largest of the search, 1.5 V, 27 C | 0.036 (ss) | 0.054 | 0.080 (ff) | mV | | CI |
 
 The specification bounds the core current at tt, 1.5 V and 27 C alone. The current rises about 34 times from 0 to 70 C at tt, and the core draws more than 100 nA above about 32 C at ff_hot, 43 C at tt and 55 C at ss_cold (Figure 3).
@@ -226,7 +228,11 @@ The testbench runs a target at the midpoint of every pair of adjacent codes, tar
 
 ![Drawn core](img/ibaref_core.png)
 
-The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (`signoff run signoff/ibaref_core.toml`, commit 683b673, and CI). The comparator is not drawn yet, so the area of the whole macro is not known.
+The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (`signoff run signoff/ibaref_core.toml`, commit 683b673, and CI).
+
+![Drawn comparator](img/ibaref_comparator.png)
+
+The comparator is one cell of 128.3 um by 140.9 um (18,077 um2), drawn by `layout/ibaref_comparator.tcl` inside an n-tap guard ring on VDDD. Its input pair is a common-centroid quad (ABBA over BAAB) with dummies, its load stacks are placed segment by segment in the same pattern, and its StrongARM and latch are mirrored about their centre. It passes DRC and LVS (64 devices) in its own sign-off (Comparator run). The macro's top level is not drawn, so its area is not known yet.
 
 ## Plots
 
