@@ -7,7 +7,7 @@ endif
 
 .DEFAULT_GOAL := all
 
-# Layout, crossing, screening and datasheet targets live beside their sources; LAYOUT_GDS and LAYOUT_LVS list what `build` draws.
+# Layout, crossing, screening and datasheet targets live beside their sources; LAYOUT_GDS lists what `build` draws.
 -include layout/layout.mk
 -include benches/crossings.mk
 -include benches/screen/screen.mk
@@ -23,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build trim
 
-build: $(CELLS:%=build/netlist/%.spice) cosim $(LAYOUT_GDS) $(LAYOUT_LVS)
+build: $(CELLS:%=build/netlist/%.spice) cosim $(LAYOUT_GDS)
 
 # MAIN JOB
 # The whole circuit trimmed by the FSM at the typical corner.

@@ -1,12 +1,11 @@
 # LAYOUT
 # The core and the comparator are each drawn by one Magic script with the kit's device generators.
 LAYOUT_GDS := build/layout/ibaref_core.gds build/layout/ibaref_comparator.gds
-LAYOUT_LVS := build/layout/ibaref_comparator.lvs.spice
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
+layout: $(LAYOUT_GDS)
 
 # Magic drops to its prompt on a script error, so stdin is closed and an old GDS removed first.
 build/layout/%.gds: layout/%.tcl
@@ -14,13 +13,6 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	@test -s $@
-
-# LVS reads the comparator's schematic without its estimated wire loads (Cw*), which the drawn
-# wires replace. The committed netlist keeps them for the runs that still simulate the schematic.
-build/layout/ibaref_comparator.lvs.spice: spice/ibaref_comparator.spice
-	@mkdir -p build/layout
-	grep -v '^Cw' $< > $@
-	@test $$(grep -c '^C' $@) -eq 0
 
 # The README pictures, committed
 layout-png: $(LAYOUT_GDS)

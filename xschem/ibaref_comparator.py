@@ -104,10 +104,6 @@ fet("MPC", P, 0.84, 0.5, 1, "CLKB", "CLK", "VDDD", "VDDD", LOGIC)
 fet("MPCE", P, 0.84, 0.5, 1, "CLKB", "EN", "VDDD", "VDDD", LOGIC)
 
 # WIRE LOADS
-WIRE_LOADS = [
-    ("CwINP", "INP", "20f"), ("CwINN", "INN", "20f"),
-    ("CwOA", "OA", "10f"), ("CwOB", "OB", "10f"), ("CwOUT", "OUT", "10f"),
-]
 
 
 def attributes(dev):
@@ -170,17 +166,6 @@ def write(path):
         lines.append(line)
         text = "\n".join(lines)
         out.append(f"T {{{dev['W']:g}/{dev['L']:g} nf={dev['nf']}\n{text}}} {x - 20} {y + 50} 0 0 0.2 0.2 {{}}")
-
-    row += 1
-    out.append(f"T {{WIRE LOADS}} 0 {row * 400 - 60} 0 0 0.4 0.4 {{}}")
-    for i, (name, net, value) in enumerate(WIRE_LOADS):
-        x, y = i * 200, row * 400 + 60
-        out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}}}")
-        count += 1
-        out.append(label(x, y - 30, net, count, 1))
-        count += 1
-        out.append(label(x, y + 30, "VSS", count, 1))
-    out.append(f"T {{Wire-load estimates until the block is drawn}} 0 {row * 400 + 120} 0 0 0.2 0.2 {{}}")
 
     Path(path).write_text("\n".join(out) + "\n")
 

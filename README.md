@@ -71,7 +71,7 @@ The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `
 
 The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) have their own entries in the size table and sit at the right end of their rows, where there is room for more. Tracks and trunks are laid out in groups (input side, preamplifier outputs, StrongARM nodes, logic) with a VSS shield between groups, because the first drawing without them had a systematic offset of 1.1 mV (design note on the comparator layout's coupling).
 
-`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone and ends SIGNOFF PASS. LVS reads the schematic without its five estimated wire loads (`build/layout/ibaref_comparator.lvs.spice`, written by `make layout`), because an ideal capacitor can't be drawn and `signoff/ibaref.toml` still simulates the schematic with them.
+`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone and ends SIGNOFF PASS. Its schematic carries no estimated wire loads any more, because the drawn wires replace them, and every row of `signoff/ibaref.toml` simulates its extracted netlist (capacitance only) as it does the core's.
 
 | Check | Result |
 |---|---|
