@@ -11,8 +11,9 @@
 
 .control
 set num_threads=1
-save vref vtarget vtarget_src vddd cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
+save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
 tran 1u 16m uic
 .endc
 .include benches/measure/trim_end.ctl
+.include benches/measure/enable_steps.ctl
 .end

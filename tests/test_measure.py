@@ -366,3 +366,27 @@ def test_noise_negative_density_fails(tmp_path):
     figures, clean = run_case("noise", tmp_path, edit=lambda text: text.replace("Rdda vdda 0 1k", branch))
     assert not clean
     assert not any(name.startswith("noise_") for name in figures)
+
+
+# ENABLE STEPS
+@pytest.mark.parametrize("rise, fall, worst", [("40m", "-50m", 50.0), ("30m", "-10m", 30.0)])
+def test_enable_steps_read_each_edge(tmp_path, rise, fall, worst):
+    figures, _ = run_case("enable_steps", tmp_path, {"rise_spike": rise, "fall_spike": fall})
+    assert figures["enable_rise_step_mv"] == pytest.approx(abs(float(rise[:-1])), rel=2e-2)
+    # The fall's spike is counted from the lower end of the band, so the code step does not add.
+    assert figures["enable_fall_step_mv"] == pytest.approx(abs(float(fall[:-1])) - 0.5, rel=2e-2)
+    assert figures["enable_step_mv"] == pytest.approx(max(figures["enable_rise_step_mv"], figures["enable_fall_step_mv"]))
+    assert figures["enable_step_mv"] == pytest.approx(worst - (0.5 if worst == 50.0 else 0), rel=2e-2)
+
+
+def test_enable_steps_clean_code_change_is_no_step(tmp_path):
+    figures, _ = run_case("enable_steps", tmp_path, {"rise_spike": "0", "fall_spike": "0"})
+    assert figures["enable_rise_step_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["enable_fall_step_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_enable_steps_short_run_gives_no_step(tmp_path):
+    figures, _ = run_case("enable_steps", tmp_path, {"stop": "13.5m"})
+    assert "enable_rise_step_mv" in figures
+    assert "enable_fall_step_mv" not in figures
+    assert "enable_step_mv" not in figures
