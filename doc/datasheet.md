@@ -4,7 +4,7 @@ IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on doma
 
 At production test a successive-approximation controller (ibaref_trim_fsm, RTL) finds the code against a target that the tester forces, with a comparator that is powered only during trim. The code leaves the controller on pins for the chip's fuses.
 
-The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only). The datasheet runs and the rejection and noise runs were made before that, with the comparator's schematic, which is off in all of them. The trim-bus buffers are the kit's cells.
+The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only). The datasheet runs and the rejection and noise runs were made before that, with the comparator's schematic, which is off in all of them except the trim search of tc_trim. The trim-bus buffers are the kit's cells.
 
 ## Block diagram
 
