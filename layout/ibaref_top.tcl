@@ -37,7 +37,14 @@ array set core_port {
 }
 array set cmp_port {VREF INP VTARGET INN cmp_clk_int CLK cmp_en_int EN cmp_out_int OUT VDDD VDDD VSS VSS}
 set tracks {cmp_out_int cmp_en_int cmp_clk_int VREF trim5_n_core trim4_core trim3_core trim2_core trim1_core trim0_core}
-set ports {VDDA VDDD VSS VREF VTARGET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5_N CMP_EN CMP_CLK CMP_OUT}
+# Macro pins in the schematic's order, with their LEF direction and use
+set ports {
+    VDDA inout power      VDDD inout power      VSS inout ground
+    VREF output signal    VTARGET input signal
+    TRIM0 input signal    TRIM1 input signal    TRIM2 input signal    TRIM3 input signal
+    TRIM4 input signal    TRIM5_N input signal  CMP_EN input signal   CMP_CLK input signal
+    CMP_OUT output signal
+}
 
 # HELPERS
 proc um {v} {format %.3fum $v}
@@ -305,11 +312,13 @@ set pin_x(VSS) $vss_pin_x
 
 # LABELS
 set index 1
-foreach net $ports {
+foreach {net direction use} $ports {
     set x $pin_x($net)
     box values [um [expr {$x - 0.15}]] [um [expr {$edge - 0.5}]] [um [expr {$x + 0.15}]] [um $edge]
     label $net n m4
     port make $index
+    port class $direction
+    port use $use
     incr index
 }
 

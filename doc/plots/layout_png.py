@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["ibaref_core", "ibaref_comparator"]
+CELLS = ["ibaref_core", "ibaref_comparator", "ibaref_top"]
 
 # LAYERS
 # sky130 GDS layer, datatype, fill colour, stipple index (0 solid, 1 hollow, higher are hatches)
@@ -18,6 +18,8 @@ LAYERS = [
     ("met1", 68, 20, 0x2e6bd8, 5),
     ("met2", 69, 20, 0xe08a00, 9),
     ("met3", 70, 20, 0x00a6a6, 9),
+    ("met4", 71, 20, 0x8a2be2, 9),
+    ("met5", 72, 20, 0x606060, 1),
 ]
 
 
@@ -42,8 +44,11 @@ def picture(cell):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
+    # Long side 900 pixels, so a wide macro does not sit in a square of white
+    box = view.active_cellview().cell.dbbox()
+    scale = 900 / max(box.width(), box.height())
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 900, 900)
+    view.save_image(str(png), round(box.width() * scale), round(box.height() * scale))
     print(f"wrote {png} ({png.stat().st_size} bytes)")
 
 
