@@ -36,7 +36,10 @@ array set core_port {
     trim5_n_core TRIM5_N VREF VREF
 }
 array set cmp_port {VREF INP VTARGET INN cmp_clk_int CLK cmp_en_int EN cmp_out_int OUT VDDD VDDD VSS VSS}
-set tracks {cmp_out_int cmp_en_int cmp_clk_int VREF trim5_n_core trim4_core trim3_core trim2_core trim1_core trim0_core}
+# Channel tracks from the bottom up. VREF takes the lowest and an empty track ("-") parts it from
+# the rest: run beside the strobe or the trim bus, it picked up femtofarads from each and the
+# strobe kicked it by 0.6 mV.
+set tracks {VREF - cmp_out_int cmp_en_int cmp_clk_int trim5_n_core trim4_core trim3_core trim2_core trim1_core trim0_core}
 # Macro pins in the schematic's order, with their LEF direction and use
 set ports {
     VDDA inout power      VDDD inout power      VSS inout ground
@@ -182,7 +185,7 @@ set top $core_top
 # Channel tracks, then the buffer row above them, left end just right of the VTARGET run
 set i 0
 foreach net $tracks {
-    set track($net) [expr {$top + $track_first + $i * $track_pitch}]
+    if {$net ne "-"} {set track($net) [expr {$top + $track_first + $i * $track_pitch}]}
     incr i
 }
 set row_y [expr {$top + $track_first + $i * $track_pitch + $row_gap}]
@@ -292,7 +295,7 @@ foreach {name in out} $drivers {
         }
     }
 }
-foreach net $tracks {
+foreach net [array names track] {
     set x0 [tcl::mathfunc::min {*}$track_x($net)]
     set x1 [tcl::mathfunc::max {*}$track_x($net)]
     rect m3 [expr {$x0 - 0.25}] [expr {$track($net) - 0.2}] [expr {$x1 + 0.25}] [expr {$track($net) + 0.2}]
