@@ -59,13 +59,33 @@ The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device genera
 
 `signoff run signoff/ibaref_core.toml` judges the drawn core alone: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (231 devices, 9 ports), and the core current at tt from its extracted netlist (45.68 nA with the core alone, against 47.15 nA on the schematic). It ends SIGNOFF PASS, and its planted fault (segment switch MSW4 on TRIM3) is caught by LVS. These figures come from `signoff run signoff/ibaref_core.toml` on commit 683b673 (extracted), whose layout is that of the commits after it. The wiring in the extracted netlist of that run is 2.39 pF in all, of which 0.77 pF is on X, 0.27 pF on PB, 0.10 pF on VREF, 0.12 pF on KICK and 0.07 pF on ARM. The picture is written by `make layout-png` (`doc/plots/layout_png.py`) from the GDS that the build draws.
 
+### Macro
+
+![Macro](doc/img/ibaref_top.png)
+
+The macro (ibaref_top) is assembled by `layout/ibaref_top.tcl`, which reads the GDS of the core and the comparator that the build draws and finds their ports and rings by label and by the layers under them, so a redrawn block is placed as it now is. It is 301.74 um by 176.33 um (53,204 um2), with the core on the left, the comparator on the right and their tops aligned. The nine sky130_fd_sc_hd__buf_1 drivers sit in one row above the comparator with a sky130_fd_sc_hd__tapvpwrvgnd_1 between every two, on VDDD and VSS.
+
+We keep m1 to m3 for the blocks. The top level runs every signal on m4 columns, joined where needed by m3 tracks in the channel between the blocks and the buffer row, and drops them by via3 onto the core's m3 trunks and the comparator's m3 port stubs. VDDA and VDDD each have their own m5 ring round their block, 2 um apart, and a VSS ring on m5 encloses both. Straps on m4 join the rings to the core's n-tap and p-tap rings, to the comparator's supply ports and to the rails of the buffer row. Every pin is an m4 stub at the top edge, labelled as a port. `make layout` also writes the macro's LEF (`build/layout/ibaref_top.lef`, not committed).
+
+`signoff run signoff/ibaref_top.toml` judges the macro on its own and ends SIGNOFF PASS. LVS compares the layout with the top schematic less its estimated wire loads (Cw*), which `make layout` strips into `build/layout/ibaref_top.lvs.spice`, because the drawn wires replace them. The figures below are from that run on commit 6463aab, on the extracted macro (capacitance only, comparator and drivers included).
+
+| Check | Result |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
+| LVS | match, 154 devices and 84 nets after merging, 14 pins |
+| LEF | 3 of 3 items pass |
+| VREF error after the FSM's trim search, tt (trim_loop_typical) | 0.13% at code 32 (223.90 mV), limit 2% |
+| Wiring capacitance of the extracted macro | 4.51 pF |
+
+In that run the largest VREF excursion at a strobe is 0.42 mV, against at most 0.08 mV in the specification's runs with the comparator's schematic. Most of the coupling left between VREF and the nets that move at the strobe is inside the drawn comparator (17 fF to TAIL and 15 fF to OA). The top level's own share was cut by giving VREF the lowest channel track, away from the strobe and the trim bus (design note on the coupling of VREF in the top level). `signoff/ibaref.toml` still lists the leaf blocks alone, so its rows keep simulating the extracted core with the comparator's schematic.
+
 ## Getting started
 
 The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts, Python 3 with pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up and checking on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core's GDS with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
+| `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core, the comparator and the macro with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
 `.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit adb8b36 with an empty HOME it took 21 minutes 58 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults 2.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (38 of 41 rows met, the trimmed TC and the two corner TC rows open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all seven planted faults caught, and 219 project tests passed.
@@ -80,7 +100,7 @@ The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.
 
 Planted faults are patches applied to a copy, each caught by a row: the comparator decision inverted in the FSM (trim_loop_typical), the kick devices' gates on VDDA in the schematic and the layout (settle_started), the discharge device MD left out of the schematic and the layout (brownout_return), two units of the bit-3 segment drawn into the base (model_agreement), DONE left out of the FSM's reset (fsm_reset_unknown), FAIL taken from the trial code (fsm_bench_failures), and, in the core's own configuration, the bit-4 switch gated by TRIM3 (LVS).
 
-`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic. Because that configuration still lists a schematic, signoff labels its rows "met on the schematic", although the core in every one of them is the extracted layout.
+`signoff/ibaref_core.toml` is the drawn core's own configuration (DRC, LVS and the core current on its extracted netlist), and `signoff/ibaref_top.toml` that of the macro (DRC, LVS, LEF and trim_loop_typical on its extracted netlist). `signoff/ibaref.toml` simulates the core's extracted netlist (capacitance only) in every row, and the comparator's schematic. Because that configuration still lists a schematic, signoff labels its rows "met on the schematic", although the core in every one of them is the extracted layout.
 
 While designing, one bench at one corner is run with `signoff sim signoff/ibaref.toml BENCH --corner tt`.
 
@@ -118,6 +138,6 @@ The FSM (`rtl/ibaref_trim_fsm.sv`) drives the top level's trim bus and comparato
 | `benches/` | ngspice decks of every row, their shared fixtures and the measurement code (`benches/measure/`), the model's fit and check (`benches/model/`) and the FSM's testbench and reset test (`benches/logic/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the measurement, fit, flow-report and plot code and of the FSM in cosimulation, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `layout/` | Magic script of the drawn core and its make rules |
+| `layout/` | Magic scripts of the core, the comparator and the macro, and their make rules |
 | `flow/` | OpenROAD flow set-up of the FSM on sky130_fd_sc_hd and its report reader |
 | `doc/` | Datasheet and its run targets, design review table, the notes on design failures, and the plots and layout picture with their generators |

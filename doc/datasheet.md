@@ -262,9 +262,13 @@ The testbench runs a target at the midpoint of every pair of adjacent codes, tar
 
 ## Layout
 
+![Macro](img/ibaref_top.png)
+
+The macro is 301.74 um by 176.33 um (53,204 um2), with every pin on m4 at its top edge. It holds the core, the comparator and a row of the nine buffers, with a ring on m5 for each of VDDA and VDDD and a VSS ring round both. It passes DRC, LVS and the LEF check in its own sign-off, and the FSM's trim search on its extracted netlist ends 0.13% from the nominal at tt (`signoff run signoff/ibaref_top.toml`, commit 6463aab). The LEF view is written by `make layout`.
+
 ![Drawn core](img/ibaref_core.png)
 
-The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (`signoff run signoff/ibaref_core.toml`, commit 683b673, and CI). The comparator is not drawn yet, so the area of the whole macro is not known.
+The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibaref_core.tcl`. It passes DRC and LVS in its own sign-off (`signoff run signoff/ibaref_core.toml`, commit 683b673, and CI).
 
 ## Plots
 
