@@ -26,7 +26,7 @@ set drivers {
     xdrv_trim4   TRIM4       trim4_core
     xdrv_trim5_n TRIM5_N     trim5_n_core
 }
-# Pin centres of buf_1 on li, from the cell origin
+# Pin centres of buf_1 on li from the cell origin, after the kit's LEF
 set input_pin {0.275 1.17}
 set output_pin {1.205 1.16}
 
@@ -191,7 +191,7 @@ foreach net $tracks {
 set row_y [expr {$top + $track_first + $i * $track_pitch + $row_gap}]
 set row_left [expr {[lindex $cmp_pin(VTARGET) 0] + 3.0}]
 
-set x [expr {$row_left}]
+set x $row_left
 foreach {name in out} $drivers {
     box values [um $x] [um $row_y] [um $x] [um $row_y]
     getcell $tapcell child 0 0
