@@ -17,3 +17,19 @@ build/layout/%.gds: layout/%.tcl
 # The README pictures, committed
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) doc/plots/layout_png.py $(notdir $(basename $(LAYOUT_GDS)))
+
+# TOP LEVEL
+# The macro places the GDS of both blocks with the buffer row. One Magic run writes its GDS and LEF.
+# Its LVS netlist is the top schematic without the estimated wire loads (Cw*), which the drawn wires
+# replace; signoff/ibaref.toml still simulates the committed netlist with them.
+LAYOUT_TOP := build/layout/ibaref_top.gds build/layout/ibaref_top.lef build/layout/ibaref_top.lvs.spice
+LAYOUT_GDS += build/layout/ibaref_top.gds
+
+layout layout-png: build/layout/ibaref_top.gds
+
+$(LAYOUT_TOP) &: layout/ibaref_top.tcl build/layout/ibaref_core.gds build/layout/ibaref_comparator.gds spice/ibaref_top.spice
+	rm -f $(LAYOUT_TOP)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
+	grep -v '^Cw' spice/ibaref_top.spice > build/layout/ibaref_top.lvs.spice
+	@test $$(grep -c '^C' build/layout/ibaref_top.lvs.spice) -eq 0
+	@for view in $(LAYOUT_TOP); do test -s $$view || exit 1; done
