@@ -268,3 +268,89 @@ each failing case with its severity, the fix and the test or run that covers it 
      - They stand unmet in the pending list with their figures and the cause: the process offset at
        code 32 (-7.7 and +7.2 mV) is removed by a PTAT trim, which adds over 100 ppm/C of tilt at ss.
      - tc_trimmed_ss_cold and tc_trimmed_ff_hot in CI, and the datasheet's corner table.
+
+Comparator enable and disable
+-----------------------------
+
+The plan of the comparator's enable rework ("IBAREF comparator enable and disable: plan of the change")
+was given with the specification alone to a reviewer who had no part in it. Its cases are V1 to V11.
+The change is not built yet, so no case is covered by a run of the built circuit. The row
+cmp_enable_step prints today's steps at every corner (38 to 59 mV in the trim_loop runs on the
+extracted core and comparator) and stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The rise step at ss_cold grows with the gap between VREF and VTARGET and with the ramp's slope.
+       In the review's calibrated deck (MSI, MSK, the ramp and its capacitors with the core as 0.25 V
+       behind 11 MOhm and 2 pF) a 14 mV gap gives 0.77 mV, and a ramp 1.5 times faster 1.09 mV.
+     - high
+     - Halve the ramp current with a 16-device stack (0.42 and 0.52 mV in the same deck), and move the
+       first strobe to 5.5 ms.
+     - Not built. To be held by trim_loop at ss_cold with VTARGET moved by three sigma, at 1.4 and 1.8 V.
+   * - V2
+     - The band between the levels before and after an edge hides a step that rides the drift: 0.016 mV
+       read at ff_hot for 0.155 to 0.27 mV in the review's deck.
+     - medium
+     - Measure the step against a baseline run with a later edge or a fitted drift.
+     - Not built. The measurement now in trim_loop uses the band, which is adequate for today's steps
+       of tens of millivolts and must be replaced with the change.
+   * - V3
+     - At ff, 70 C, 1.8 V PARK falls at 0.516 V on DLY while GP is already 10% across at 0.535 V, so a
+       low-threshold MSI starts the transfer while MSK conducts (0.27 mV at 3 MOhm).
+     - medium
+     - Hold MSI's gate low by logic until PARK is low.
+     - Not built.
+   * - V4
+     - No budget for coupling from the new fast nodes into VREF. 1 fF from a 1.8 V edge moves 2 pF by
+       0.9 mV (hand).
+     - medium
+     - At most 0.1 fF in all, checked on the extracted comparator.
+     - Not built.
+   * - V5
+     - Nothing checks GP against VREF at the strobes, and a ramp 1.9 times slower misses the handover
+       budget.
+     - low
+     - GP within 0.1 mV of VREF at every strobe in trim_loop, comparator_decision and comparator_offset.
+     - Not built.
+   * - V6
+     - The fall step is MSI's own charge (0.21 to 0.41 fC, 0.105 to 0.203 mV on 2 pF), and the plan did
+       not state the capacitance on VREF.
+     - low
+     - State it; the budget fails only below about 0.4 pF.
+     - Not built.
+   * - V7
+     - No number for leakage out of VREF with the comparator off. The review's runs give 0.5 to 2.1 pA at
+       ff, 70 C, and the kit models carry no gate tunnelling.
+     - low
+     - At most 10 pA.
+     - Not built.
+   * - V8
+     - A new rise of CMP_EN restarts the 1.96 ms handover at ss_cold.
+     - low
+     - The FSM restarts its wait on every rise.
+     - Not built. The review's runs of 50 ns to 1 us low pulses gave no step above 0.67 mV.
+   * - V9
+     - The cut of the wait after DONE from 2.5 to 0.5 ms rests on the plan's own early runs, and DONE's
+       cycle count was given as 12 or 13.
+     - low
+     - An exact cycle count and a row for VREF 0.5 ms after DONE.
+     - Not built. The trim procedure keeps its 2.5 ms wait.
+   * - V10
+     - With the comparator off VREF sees 0.02 pF of it instead of 0.79 pF.
+     - low
+     - Run the core's settling and start-up rows again on the changed load.
+     - Not built.
+   * - V11
+     - No budget for the added gate area (about 1,290 um²) or the run time that trim_loop and
+       comparator_decision gain.
+     - low
+     - Budget both.
+     - Not built.

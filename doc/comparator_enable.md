@@ -108,3 +108,16 @@ The offset, decision and leakage runs used the ramp without the transmission gat
 - The fall of the comparator alone was 0.61 to 0.76 mV until MSI's gate was separated from the ramp. We attribute the remaining 0.14 to 0.17 mV to MSI's own charge, which has not been shown by a separate run.
 - The comparator is being drawn in parallel, and this change adds about 1,300 um² of MOS capacitance and the nodes GP, DLY and GSI. GP's wiring adds to the pair's gate capacitance and so to the rise.
 - The figures are from the schematic comparator with wire-load estimates. They must be repeated on the extracted comparator.
+
+## Changes after the review
+
+The plan was given with the specification alone to a reviewer who had no part in it. Its cases and their fixes stand in the design review. The plan takes these changes before it is built:
+
+- The ramp current is halved by a stack of 16 devices instead of 8, with the same capacitors, so that the rise at ss_cold stays near 0.5 mV with three sigma of untrimmed offset at 1.4 V and 1.8 V. GP then settles 3.7 ms after EN, and the FSM's first strobe moves to 5.5 ms after START.
+- MSI's gate is held low until PARK is low, by logic and not by two thresholds, because at ff, 70 C a low-threshold MSI starts the transfer while MSK still conducts.
+- The enable steps are measured against a baseline (a run whose CMP_EN edge comes later, or a drift fitted before the edge), not against the band between the levels before and after the edge, which hides a step that goes the way of the drift.
+- Budgets are added: at most 0.1 fF in all from GSI, PARK, EN, ENB and the ramp's logic nodes to VREF on the extracted comparator, at most 10 pA out of VREF with the comparator off at ff, 70 C, GP within 0.1 mV of VREF at every strobe, the added gate area (about 1,290 um²) and the run time that trim_loop and comparator_decision gain.
+- DONE rises a stated number of cycles after START, and a row holds VREF 0.5 ms after DONE before the trim procedure's wait is cut to 0.5 ms.
+- With the comparator off, VREF sees 0.02 pF of it instead of 0.79 pF, so the core's settling and start-up rows are run again on the changed load.
+
+The change is not built in this step. The whole-circuit configuration already prints today's steps at every corner (38 to 59 mV), and the row that holds them to 1 mV stands open until the change is built.
