@@ -24,7 +24,8 @@ compose dip_hold values 100u 100u 100u 100u 100u 100u 100u 20u
 let vnominal = 0
 alter @vdda[pwl] = [ 0 0 10u $&vdd_run 5m $&vdd_run 5.01m 1.2 5.11m 1.2 5.12m $&vdd_run 8.5m $&vdd_run 8.51m 1.0 8.61m 1.0 8.62m $&vdd_run 12m $&vdd_run 12.01m 0.8 12.11m 0.8 12.12m $&vdd_run 15.5m $&vdd_run 15.51m 0.7 15.61m 0.7 15.62m $&vdd_run 19m $&vdd_run 19.01m 0.6 19.11m 0.6 19.12m $&vdd_run 22.5m $&vdd_run 22.51m 0.5 22.61m 0.5 22.62m $&vdd_run 26m $&vdd_run 26.01m 0 26.11m 0 26.12m $&vdd_run 29.5m $&vdd_run 29.51m 0 29.53m 0 29.54m $&vdd_run ]
 save vref vdda vtarget_src i(vdda)
-tran 2u 33m uic
+* A 5 us largest step gave every return within 4 us of a 2 us step at ss_cold, in half the time.
+tran 5u 33m uic
 let vnominal = v(vtarget_src)[0]
 let core_current = -i(vdda)
 .endc

@@ -35,7 +35,9 @@ set num_threads=1
 option temp=27
 save vref vtarget vtarget_src vddd cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail vdd_corner
 alter @vdda[pwl] = [ 0 0 10u 1.5 ]
-tran 1u 16m uic
+* The search needs only its code here: a 5 us largest step gave the same code and TC as 1 us on a
+* mismatch sample at tt, in 40% of the time of the search.
+tran 5u 14m uic
 .endc
 .include benches/measure/trim_end.ctl
 .control

@@ -12,7 +12,8 @@
 .control
 set num_threads=1
 save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
-tran 1u 16m uic
+* A 2 us largest step gave the same code, error, strobe excursion and enable steps as 1 us at tt.
+tran 2u 16m uic
 .endc
 .include benches/measure/trim_end.ctl
 .include benches/measure/enable_steps.ctl
