@@ -194,7 +194,7 @@ The stretch goal of 60 dB at 100 Hz is missed at every corner. The paper that th
 - Wait at least 2.5 ms after DONE before VREF is measured, because the comparator's input charge leaves VREF when CMP_EN falls.
 - Read the code from TRIM[5:0] and blow it into the fuses.
 
-The final code is applied and CMP_EN falls on the clock edge that raises DONE. The comparator's input charge then pulls VREF down by 37 to 61 mV within nanoseconds, and VREF, a high-impedance node, recovers on the core's own time constant. It is back within 1 mV about 25 us later at tt, within 0.02 mV 0.3 ms after DONE and within 0.002 mV 1 ms after it at every corner. The trim_loop bench, whose trimmed figures are given above, reads VREF at least 2.5 ms after DONE. These recovery figures are a one-off waveform reading outside the make targets. The trim_loop decks that `signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27` wrote on commit 0271aa5 (2026-12-24, extracted core, comparator schematic) were run again directly in ngspice, outside the make targets, with VREF measured after DONE, and gave the same codes and errors as CI.
+The final code is applied and CMP_EN falls on the clock edge that raises DONE. The comparator's input charge then pulls VREF down by 40 to 66 mV within nanoseconds (enable steps of trim_loop at 1.5 V and 27 C, CI, extracted core and comparator; design note on the VREF steps at each edge of CMP_EN), and VREF, a high-impedance node, recovers on the core's own time constant. It is back within 1 mV about 25 us later at tt, within 0.02 mV 0.3 ms after DONE and within 0.002 mV 1 ms after it at every corner. The trim_loop bench, whose trimmed figures are given above, reads VREF at least 2.5 ms after DONE. These recovery figures are a one-off waveform reading outside the make targets. The trim_loop decks that `signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27` wrote on commit 0271aa5 (2026-12-24, extracted core, comparator schematic) were run again directly in ngspice, outside the make targets, with VREF measured after DONE, and gave the same codes and errors as CI.
 
 FAIL is asserted in two cases:
 
