@@ -20,22 +20,22 @@ The whole circuit runs as transistors at every corner and on mismatch samples, w
 
 ## Results
 
-Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit adb8b36, where ibaref_core is its extracted layout (capacitance only) and the comparator its schematic. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
+Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit aac8351, where ibaref_core and ibaref_comparator are their extracted layouts (capacitance only). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
 
 | Row | Limit | Extracted core |
 |---|---|---|
 | VREF error after the FSM's trim search, typical corner (trim_loop_typical) | at most 2% | 0.13% |
 | VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.30% (ff_hot) |
-| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.46% |
-| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **213.2 ppm/C, missed** (4 of 30 runs above; 164.6 to 213.2) |
+| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.41% |
+| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **225.4 ppm/C, missed** (3 of 30 runs above; 155.4 to 225.4) |
 | Box TC after trim, stretch goal | at most 80 ppm/C | missed (printed only) |
 | Line sensitivity, 1.4 to 1.8 V, 27 C | at most 4 %/V | 0.99 %/V (ss_cold) |
 | Core supply current, comparator off, tt | at most 100 nA | 45.7 nA |
-| Settling after a 10 us supply ramp | at most 2 ms | 1.52 ms (ss_cold), 0.20 ms (tt), 0.043 ms (ff_hot) |
+| Settling after a 10 us supply ramp | at most 2 ms | 1.53 ms (ss_cold), 0.20 ms (tt), 0.043 ms (ff_hot) |
 | Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0 ms at every corner |
 | Smallest trim step | positive | 0.133% (ss_cold) |
 | Largest trim step | at most 1.0% | 0.770% (ff_hot) |
-| Comparator offset, sigma of 30 samples (comparator schematic) | at most 0.5 mV | 0.298 mV |
+| Comparator offset, sigma of 30 samples (extracted comparator) | at most 0.5 mV | 0.388 mV |
 | Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.23 mV (ff_hot), 0.23 mV (tt), 0.13 mV (ss_cold) |
 | FSM testbench around the model: failures, cases (fsm_bench) | 0 failures, at least 64 cases | 0 failures in 101 cases |
 | FSM reset test in Icarus: unknown outputs, bits checked (fsm_reset) | 0 unknown, at least 1 checked | 0 unknown of 242 |
@@ -43,11 +43,11 @@ Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on
 | Setup and hold slack, slow Liberty corner, 5% derate | at least 0 ns | 27.92 ns, 0.77 ns |
 | Setup and hold slack, fast Liberty corner, 5% derate | at least 0 ns | 29.42 ns, 0.24 ns |
 
-The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The start-up's new devices change the kit's mismatch draws, so the 30 CI runs differ from earlier ones (205.8 ppm/C worst on commit 7b497e5). The row binds at tt only. The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C, and stand in `signoff/pending` with the analysis.
+The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The start-up's new devices change the kit's mismatch draws, and the drawn comparator moves the search's decisions, so the 30 CI runs differ from earlier ones (205.8 ppm/C worst on commit 7b497e5, 213.2 ppm/C with the comparator's schematic on commit adb8b36). The row binds at tt only. Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C and stands in `signoff/pending` with the analysis, and ff_hot is met at 193.2 ppm/C, where the drawn comparator's search ends at code 20 instead of 19.
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.08 mV (ff_hot). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.14 mV (ff_hot) with the drawn comparator, and 0.42 mV on the extracted macro. The VREF step when CMP_EN rises or falls is 35 to 66 mV, and its row (cmp_enable_step, 1 mV) stands open in `signoff/pending` until the planned rework of the comparator's enable is built. The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
 Supply rejection and noise are stretch rows of the project that gate nothing. The psrr bench puts a 10 mV ripple on VDDA after the core has settled and gives 53.7 dB at 100 Hz at tt (44.6 dB at ss_cold, 49.5 dB at ff_hot), short of the 60 dB goal, and the noise bench gives 3.76 uV rms from 0.1 to 10 Hz at tt from `.noise` at the working operating point (datasheet, `signoff sim` of psrr and noise at each corner on commit 432c176, extracted core).
 
@@ -114,7 +114,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core, the comparator and the macro with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit adb8b36 with an empty HOME it took 21 minutes 58 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults 2.5 minutes and the drawn core's own sign-off under half a minute. Both configurations ran: SIGNOFF OPEN on ibaref (38 of 41 rows met, the trimmed TC and the two corner TC rows open in `signoff/pending`), SIGNOFF PASS on ibaref_core, all seven planted faults caught, and 219 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit aac8351 with an empty HOME it took 21 minutes 26 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 16.5 minutes, its six planted faults under 3 minutes, and the own sign-offs of the core, the comparator and the macro about 2 minutes together. All four configurations ran: SIGNOFF OPEN on ibaref (39 of 42 rows met; the trimmed TC, the trimmed TC at ss_cold and the enable step open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 241 project tests passed.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 

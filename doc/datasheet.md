@@ -83,7 +83,7 @@ Every figure names one of these runs.
 
 | Run | What was run | Netlist |
 |---|---|---|
-| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit adb8b36, 2026-12-25 | Extracted core (capacitance only), comparator schematic; the model in Icarus |
+| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit aac8351, 2026-12-25 | Extracted core (capacitance only), comparator schematic; the model in Icarus |
 | Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
 | Rejection and noise | `signoff sim signoff/ibaref.toml psrr --corner CORNER --samples 0`, and the same for noise, one corner at a time, on commit 432c176, 2026-12-25 | Extracted core (capacitance only), comparator schematic |
 | Comparator | `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9, 2026-12-25, the drawn comparator alone | Extracted comparator (capacitance only) |
@@ -98,13 +98,13 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 |---|---|---|---|---|---|---|---|
 | VREF after trim | FSM search, 1.5 V, 27 C | 223.52 (ff) | 223.90 | 223.90 | mV | | CI |
 | VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
-| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.01 | | 0.46 | % | at most 2 | CI |
-| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 164.6 | | **213.2** | ppm/C | at most 200 | CI |
+| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.0001 | | 0.41 | % | at most 2 | CI |
+| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 155.4 | | **225.4** | ppm/C | at most 200 | CI |
 | Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.6 | 174.6 | 334.2 (ss) | ppm/C | tt only | Datasheet |
 | Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
 | Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.7 | 78.2 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
 | Core current, comparator off | 0 to 70 C, corner's VDDA | 4.71 (ss, 0 C) | 8.59 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
-| Settling after a 10 us VDDA ramp | to within 1% of final | 0.043 (ff) | 0.20 | 1.52 (ss) | ms | at most 2 | CI |
+| Settling after a 10 us VDDA ramp | to within 1% of final | 0.043 (ff) | 0.20 | 1.53 (ss) | ms | at most 2 | CI |
 | Return after a VDDA dip | dips to 1.2 V down to 0 V for 100 us and to 0 V for 20 us, 10 us edges, into 1% | 0.042 (ff) | 0.19 | 1.54 (ss) | ms | | CI |
 | Return after a VDDA dip, mismatch | the same, 10 samples at ss_cold and ff_hot | 0.043 (ff) | | 1.65 (ss) | ms | | CI |
 | Shallowest dip that collapses the loop | 100 us, core current under a tenth | 0.7 | 0.7 | 0.7 | V | | CI |
@@ -113,9 +113,10 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | VREF with VDDD off | against the code-32 value | 0.00004 (ff) | 0.00013 | 0.116 (ss) | % | | CI |
 | Smallest trim step | of 63, against VREF at the lower code | 0.133 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
 | Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
-| Comparator offset | sigma of 30 samples, tt (mean 0.142 mV) | | 0.298 | | mV | at most 0.5 | CI, comparator schematic |
+| Comparator offset | sigma of 30 samples, tt (mean 0.075 mV) | | 0.388 | | mV | at most 0.5 | CI, extracted comparator |
 | Comparator offset, drawn | sigma of 30 samples, tt (mean 0.077 mV) | | 0.388 | | mV | at most 0.5 | Comparator |
-| VREF excursion at a strobe | largest of the search, 1.5 V, 27 C | 0.036 (ss) | 0.054 | 0.080 (ff) | mV | | CI |
+| VREF excursion at a strobe | largest of the search, corner's own conditions | 0.067 (ss) | 0.099 | 0.137 (ff) | mV | | CI |
+| VREF step at an edge of CMP_EN | largest beyond the settled levels, rise and fall, every trim_loop run | 34.7 | 53.9 | 65.9 | mV | 1, project row, open | CI |
 | Supply rejection, 100 Hz | 10 mV on VDDA, code 32 | 44.6 (ss) | 53.7 | 53.7 | dB | stretch, at least 60 | Rejection and noise |
 | Supply rejection, 1 kHz | 10 mV on VDDA, code 32 | 36.8 (ss) | 48.5 | 49.3 (ff) | dB | | Rejection and noise |
 | Supply rejection, 10 kHz | 10 mV on VDDA, code 32 | 38.4 (ss) | 39.0 | 44.0 (ff) | dB | | Rejection and noise |
@@ -154,9 +155,9 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 
 | Corner | VDDA | No mismatch | 10 mismatch samples | Samples above 200 ppm/C | Run |
 |---|---|---|---|---|---|
-| tt | 1.4 V | 181.0 | 171.7 to 213.2 | 3 | Datasheet, CI |
-| tt | 1.5 V | 174.6 | 170.0 to 205.6 | 1 | Datasheet, CI |
-| tt | 1.8 V | 165.4 | 164.6 to 183.3 | 0 | Datasheet, CI |
+| tt | 1.4 V | 181.0 | 171.6 to 225.4 | 2 | Datasheet, CI |
+| tt | 1.5 V | 174.6 | 165.3 to 217.8 | 1 | Datasheet, CI |
+| tt | 1.8 V | 165.4 | 155.4 to 195.6 | 0 | Datasheet, CI |
 | ss_cold | 1.4 V | 334.2 | 304.3 to 372.4 | 10 | Datasheet |
 | ss_cold | 1.5 V | 325.3 | 295.5 to 362.5 | 10 | Datasheet |
 | ss_cold | 1.8 V | 299.4 | 269.9 to 336.4 | 10 | Datasheet |
@@ -164,7 +165,7 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 | ff_hot | 1.5 V | 207.1 | 168.2 to 208.1 | 6 | Datasheet |
 | ff_hot | 1.8 V | 208.0 | 166.3 to 207.7 | 6 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 213.2 ppm/C (tt, 1.4 V, sample 1), and 4 of the 30 runs are above 200 ppm/C (CI). The mismatch draws differ from those of the earlier CI runs (205.8 ppm/C worst), because the start-up's new devices change the order in which the kit draws them. The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). The project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch) are missed at 325.3 and 207.1 ppm/C.
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 225.4 ppm/C (tt, 1.4 V, sample 1), and 3 of the 30 runs are above 200 ppm/C (CI, with the drawn comparator in the search). The figures differ from those of earlier CI runs (205.8 ppm/C worst before the start-up change, 213.2 ppm/C with the comparator's schematic), because the start-up's new devices change the order in which the kit draws the mismatch and the drawn comparator moves the search's decisions. The no-mismatch column comes from the datasheet run with the comparator's schematic. The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C, and ff_hot is met at 193.2 ppm/C in CI, where the drawn comparator's search ends at code 20 (code 19 and 207.1 ppm/C in the datasheet run with the comparator's schematic).
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt). The mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that no trim removes (design note on the sixth TC attempt).
 
@@ -240,7 +241,7 @@ while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises
 | v_release | 1.036 | 1.085 | 1.188 | V |
 | t_delay | 1.89 | 2.33 | 1.31 | ms |
 
-Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from model_check in CI on a clean clone of commit adb8b36 (extracted core, model in Icarus). t_delay is set at every corner by a fresh start on a ramp of a few milliseconds, where VREF overshoots longest (design note on the ringing after slow ramps).
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from model_check in CI on a clean clone of commit aac8351 (extracted core, model in Icarus). t_delay is set at every corner by a fresh start on a ramp of a few milliseconds, where VREF overshoots longest (design note on the ringing after slow ramps).
 
 | Check | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
