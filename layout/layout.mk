@@ -8,7 +8,7 @@ MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: $(LAYOUT_GDS)
 
 # Magic drops to its prompt on a script error, so stdin is closed and an old GDS removed first.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
