@@ -4,7 +4,7 @@ IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on doma
 
 At production test a successive-approximation controller (ibaref_trim_fsm, RTL) finds the code against a target that the tester forces, with a comparator that is powered only during trim. The code leaves the controller on pins for the chip's fuses.
 
-The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only). The datasheet runs and the rejection and noise runs were made before that, with the comparator's schematic, which is off in all of them except the trim search of tc_trim. The trim-bus buffers are the kit's cells.
+The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only). The trimmed-TC runs of the datasheet use the drawn comparator as well. The other datasheet runs and the rejection and noise runs were made before, with the comparator's schematic, which is off in all of them. The trim-bus buffers are the kit's cells.
 
 ## Block diagram
 
@@ -84,7 +84,7 @@ Every figure names one of these runs.
 | Run | What was run | Netlist |
 |---|---|---|
 | CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit aac8351, 2026-12-25 | Extracted core (capacitance only), comparator schematic; the model in Icarus |
-| Datasheet | `make datasheet` (below) on the circuit and benches of commit a2578ec, 2026-12-24 (start-up with the discharge device MD, tc_trim with the FSM's search and settled holds) | Extracted core (capacitance only), comparator schematic |
+| Datasheet | `make datasheet-tc datasheet-tc-mismatch` on commit 71e7783, 2026-12-25, with the drawn comparator in the FSM's search, and the other targets of `make datasheet` (below) on the circuit of commit a2578ec, 2026-12-24, with the comparator's schematic, which is off in their runs | Extracted core and comparator (capacitance only) |
 | Rejection and noise | `signoff sim signoff/ibaref.toml psrr --corner CORNER --samples 0`, and the same for noise, one corner at a time, on commit 432c176, 2026-12-25 | Extracted core (capacitance only), comparator schematic |
 | Comparator | `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9, 2026-12-25, the drawn comparator alone | Extracted comparator (capacitance only) |
 
@@ -100,7 +100,7 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
 | VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.0001 | | 0.41 | % | at most 2 | CI |
 | Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 155.4 | | **225.4** | ppm/C | at most 200 | CI |
-| Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.6 | 174.6 | 334.2 (ss) | ppm/C | tt only | Datasheet |
+| Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.5 | 174.5 | 334.0 (ss) | ppm/C | tt only | Datasheet |
 | Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
 | Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.7 | 78.2 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
 | Core current, comparator off | 0 to 70 C, corner's VDDA | 4.71 (ss, 0 C) | 8.59 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
@@ -155,17 +155,17 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 
 | Corner | VDDA | No mismatch | 10 mismatch samples | Samples above 200 ppm/C | Run |
 |---|---|---|---|---|---|
-| tt | 1.4 V | 181.0 | 171.6 to 225.4 | 2 | Datasheet, CI |
-| tt | 1.5 V | 174.6 | 165.3 to 217.8 | 1 | Datasheet, CI |
+| tt | 1.4 V | 180.9 | 171.6 to 225.4 | 2 | Datasheet, CI |
+| tt | 1.5 V | 174.5 | 165.3 to 217.8 | 1 | Datasheet, CI |
 | tt | 1.8 V | 165.4 | 155.4 to 195.6 | 0 | Datasheet, CI |
-| ss_cold | 1.4 V | 334.2 | 304.3 to 372.4 | 10 | Datasheet |
-| ss_cold | 1.5 V | 325.3 | 295.5 to 362.5 | 10 | Datasheet |
-| ss_cold | 1.8 V | 299.4 | 269.9 to 336.4 | 10 | Datasheet |
-| ff_hot | 1.4 V | 206.4 | 168.5 to 208.9 | 6 | Datasheet |
-| ff_hot | 1.5 V | 207.1 | 168.2 to 208.1 | 6 | Datasheet |
-| ff_hot | 1.8 V | 208.0 | 166.3 to 207.7 | 6 | Datasheet |
+| ss_cold | 1.4 V | 334.0 | 311.8 to 389.3 | 10 | Datasheet |
+| ss_cold | 1.5 V | 325.1 | 303.0 to 379.5 | 10 | Datasheet |
+| ss_cold | 1.8 V | 299.2 | 277.4 to 351.0 | 10 | Datasheet |
+| ff_hot | 1.4 V | 192.5 | 158.1 to 208.9 | 4 | Datasheet |
+| ff_hot | 1.5 V | 193.2 | 158.0 to 207.5 | 4 | Datasheet |
+| ff_hot | 1.8 V | 193.9 | 156.7 to 207.7 | 4 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 225.4 ppm/C (tt, 1.4 V, sample 1), and 3 of the 30 runs are above 200 ppm/C (CI, with the drawn comparator in the search). The figures differ from those of earlier CI runs (205.8 ppm/C worst before the start-up change, 213.2 ppm/C with the comparator's schematic), because the start-up's new devices change the order in which the kit draws the mismatch and the drawn comparator moves the search's decisions. The no-mismatch column comes from the datasheet run with the comparator's schematic. The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 18 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 372.4 ppm/C (ss_cold, 1.4 V, sample 1). Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C, and ff_hot is met at 193.2 ppm/C in CI, where the drawn comparator's search ends at code 20 (code 19 and 207.1 ppm/C in the datasheet run with the comparator's schematic).
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 225.4 ppm/C (tt, 1.4 V, sample 1), and 3 of the 30 runs are above 200 ppm/C (CI, with the drawn comparator in the search). The figures differ from those of earlier CI runs (205.8 ppm/C worst before the start-up change, 213.2 ppm/C with the comparator's schematic), because the start-up's new devices change the order in which the kit draws the mismatch and the drawn comparator moves the search's decisions.  The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 12 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 389.3 ppm/C (ss_cold, 1.4 V, sample 1). Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C, and ff_hot is met at 193.2 ppm/C, where the drawn comparator's search ends at code 20 (code 19 and 207.1 ppm/C with the comparator's schematic).
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt). The mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that no trim removes (design note on the sixth TC attempt).
 
@@ -281,7 +281,7 @@ The comparator is one cell of 128.3 um by 140.9 um (18,077 um2), drawn by `layou
 
 ![Trimmed VREF against temperature](img/datasheet_trimmed_vref.png)
 
-Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed by the FSM at 1.5 V and 27 C, no mismatch, each temperature held until VREF settles. Extracted core, tc_trim bench, Datasheet run (`make datasheet-tc`, circuit of commit a2578ec, 2026-12-24).
+Figure 1. Trimmed VREF from 0 to 70 C at each corner's process and VDDA, trimmed by the FSM at 1.5 V and 27 C, no mismatch, each temperature held until VREF settles. Extracted core and comparator, tc_trim bench, Datasheet run (`make datasheet-tc`, commit 71e7783, 2026-12-25).
 
 ![VREF against code](img/datasheet_vref_code.png)
 
@@ -295,15 +295,15 @@ The plots are written by `make datasheet-plots` (`doc/plots/datasheet_plots.py`)
 
 ## Datasheet runs
 
-The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datasheet/`. Each runs `signoff sim signoff/ibaref.toml` with the options below. A row that misses its limit is recorded in the target's log, and the target fails only when a run fails or prints no figure. The wall times of datasheet-tc and datasheet-tc-mismatch are those of the runs on the circuit of commit a2578ec with five and six parallel jobs. The others were not timed in that run, and their times are those of commit 0271aa5 with three cores.
+The targets are outside CI, in `doc/datasheet.mk`, and write under `build/datasheet/`. Each runs `signoff sim signoff/ibaref.toml` with the options below. A row that misses its limit is recorded in the target's log, and the target fails only when a run fails or prints no figure. datasheet-tc and datasheet-tc-mismatch took 24 min 37 s together on commit 71e7783 with eight parallel jobs (4 min 32 s and 28 min 14 s on commit a2578ec with five and six). The others were not timed in that run, and their times are those of commit 0271aa5 with three cores.
 
 | Target | Benches and options | Runs | Wall time |
 |---|---|---|---|
-| datasheet-tc | tc_trim, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.4,1.5,1.8` | 9 | 4 min 32 s |
-| datasheet-tc-mismatch | tc_trim, `--corner ss_cold,ff_hot --samples 10 --at vdd=1.4,1.5,1.8` (and the corner rows' runs without mismatch) | 66 | 28 min 14 s |
+| datasheet-tc | tc_trim, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.4,1.5,1.8` | 9 | 24 min 37 s with the next (4 min 32 s on commit a2578ec) |
+| datasheet-tc-mismatch | tc_trim, `--corner ss_cold,ff_hot --samples 10 --at vdd=1.4,1.5,1.8` (and the corner rows' runs without mismatch) | 66 | with the previous (28 min 14 s on commit a2578ec) |
 | datasheet-spread | supply_current, `--corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27`, then `--corner tt --samples 30` at the same conditions | 34 | 1 min 57 s |
 | datasheet-current | supply_current, `--samples 0 --at temp=0,10,20,27,30,40,50,60,70` at each corner with its own VDDA | 27 | 1 min 44 s |
 | datasheet-steps | trim_steps, `--corner tt,ss_cold,ff_hot --samples 0` | 3 | 1 min 31 s |
 | datasheet-plots | `python3 doc/plots/datasheet_plots.py` | | 2 s |
 
-`make datasheet` runs them all. The mismatch samples use signoff's fixed seeds, the same draws as CI's samples at tt. The datasheet runs repeat CI's figures where they overlap (core current 45.68 nA at tt, every trim step, and the trimmed TC at ss_cold and ff_hot at 1.5 V).
+`make datasheet` runs them all. The mismatch samples use signoff's fixed seeds, the same draws as CI's samples at tt. The datasheet runs repeat CI's figures where they overlap (core current 45.68 nA at tt, every trim step, and the trimmed TC at ss_cold and ff_hot at 1.5 V, 325.1 and 193.2 ppm/C).
