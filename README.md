@@ -114,7 +114,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core, the comparator and the macro with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit 0f9d530 with an empty HOME it took 24 minutes 25 seconds of wall time on 8 cores (21 minutes 26 seconds on commit aac8351 with the same circuit and benches), of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults under 3 minutes, and the own sign-offs of the core, the comparator and the macro about 2 minutes together. All four configurations ran: SIGNOFF OPEN on ibaref (39 of 42 rows met; the trimmed TC, the trimmed TC at ss_cold and the enable step open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 241 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit 5321e81 with an empty HOME it took 23 minutes 55 seconds of wall time on 8 cores (24 minutes 25 seconds on commit 0f9d530 and 21 minutes 26 seconds on commit aac8351, with the same circuit and benches), of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults under 3 minutes, and the own sign-offs of the core, the comparator and the macro about 2 minutes together. All four configurations ran: SIGNOFF OPEN on ibaref (39 of 42 rows met; the trimmed TC, the trimmed TC at ss_cold and the enable step open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 241 project tests passed.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 
