@@ -37,19 +37,19 @@ N, P, PL = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 
 section("BIAS")
 # W 0.42 at L 20 hits a bin with negative Pclm at ss, so the reference device is 0.5 wide.
-stack("MBR", P, 0.5, 20, 2, "NB", "ENB", "VDDD", "VDDD",
-      "Reference current from a long pfet at full VSG, about 0.16 to 0.46 uA over corners, off when EN is low")
+stack("MBR", P, 0.5, 20, 2, "NB", "BENB", "VDDD", "VDDD",
+      "Reference current from a long pfet at full VSG, about 0.16 to 0.46 uA over corners, off when BEN is low")
 fet("MBN", N, 2, 8, 1, "NB", "NB", "VSS", "VSS", "NMOS diode of the reference, long for a stable copy")
-fet("MBNS", N, 0.42, 1, 1, "NB", "ENB", "VSS", "VSS", "Holds NB low while disabled")
+fet("MBNS", N, 0.42, 1, 1, "NB", "BENB", "VSS", "VSS", "Holds NB low while the bias is off")
 fet("MBM", N, 2, 8, 1, "PB", "NB", "VSS", "VSS", "1:1 copy of MBN into the PMOS diode")
 fet("MBP", P, 4, 4, 1, "PB", "PB", "VDDD", "VDDD", "PMOS diode, one unit of the tail")
-fet("MBPS", P, 0.42, 1, 1, "PB", "EN", "VDDD", "VDDD", "Pulls PB to VDDD while disabled")
+fet("MBPS", P, 0.42, 1, 1, "PB", "BEN", "VDDD", "VDDD", "Pulls PB to VDDD while the bias is off")
 
 section("PREAMPLIFIER")
 fet("MT", P, 16, 4, 4, "TAIL", "PB", "VDDD", "VDDD", "Tail, 4 units of MBP, about 0.7 to 1.9 uA over corners")
-fet("MTS", N, 0.42, 1, 1, "TAIL", "ENB", "VSS", "VSS",
-    "Grounds TAIL while disabled so the input pair is depleted, not inverted, and INP sees under 1 pF")
-fet("MIP", P, 175, 4, 5, "OA", "INP", "TAIL", "VDDD",
+fet("MTS", N, 0.42, 1, 1, "TAIL", "BENB", "VSS", "VSS",
+    "Grounds TAIL while the bias is off, which happens only with GP parked on INN")
+fet("MIP", P, 175, 4, 5, "OA", "GP", "TAIL", "VDDD",
     "Input pair, WL 700 um2 per side for 0.31 mV, deep weak inversion; L 4 rather than 2 halves Cgd and the kickback")
 fet("MIN", P, 175, 4, 5, "OB", "INN", "TAIL", "VDDD", "Matched to MIP")
 stack("MLA", N, 2.5, 20, 4, "OA", "OA", "VSS", "VSS",
@@ -62,6 +62,44 @@ for side, net in (("A", "OA"), ("B", "OB")):
     for i in range(3):
         fet(f"MC{side}{i + 1}", N, 10, 15, 1, "VSS", net, "VSS", "VSS",
             f"MOS capacitor, 3.8 pF on {net} in all, so the strobe moves {net}, and through the pair the input, about four times less")
+
+section("HANDOVER")
+# MIP's gate charge is taken from the tester's source on INN while the preamplifier powers up
+# and down. VREF sees only MSI, which closes on a slow ramp after the bias has settled and opens
+# before the bias falls.
+fet("MSI", N, 0.42, 0.15, 1, "GP", "GSI", "INP", "VSS",
+    "Minimum switch from GP to VREF, so its channel charge on VREF stays under 0.5 fC when it opens")
+fet("MSK", N, 0.42, 0.15, 1, "GP", "PARK", "INN", "VSS", "Parks GP on INN while off and while the bias powers up")
+stack("MDC", P, 0.5, 20, 16, "DLY", "PB", "VDDD", "VDDD",
+      "Ramp current, a weak copy of MBP; 16 in series halve the plan's first ramp so the VREF step at ss_cold stays near 0.5 mV")
+for i in range(8):
+    fet(f"MDN{i + 1}", N, 10, 15, 1, "VSS", "DLY", "VSS", "VSS",
+        "MOS capacitor, about 10 pF on DLY with its seven twins" if i == 0 else "Ramp capacitor, matched to MDN1")
+fet("MDR", N, 0.42, 0.5, 1, "DLY", "ENB", "VSS", "VSS", "Empties DLY within a microsecond of EN falling and holds it low")
+fet("MKN", N, 2, 0.5, 1, "PARK", "DLY", "VSS", "VSS",
+    "Wide against MKP, so PARK falls with DLY near 0.5 V, well before MSI's gate reaches VREF plus a threshold")
+fet("MKP", P, 0.42, 8, 1, "PARK", "DLY", "VDDD", "VDDD", "Weak pull-up of PARK, long to keep the inverter's threshold low")
+# Without this feedback PARK and HND rest half-way, where MGD and the transmission gate together
+# sink the ramp current and DLY stops.
+fet("MKF", N, 0.42, 0.5, 1, "PARK", "HND", "VSS", "VSS", "Pulls PARK fully low once HND rises, so the handover starts cleanly")
+# HND = NOR(ENB, PARK): MSI's gate follows DLY only while enabled and with PARK low
+fet("MHP1", P, 0.42, 1, 1, "hnd_1", "ENB", "VDDD", "VDDD", "Weak series pull-up, so HND rises only when PARK is well under MSK's threshold")
+fet("MHP2", P, 0.42, 1, 1, "HND", "PARK", "hnd_1", "VDDD", "As MHP1")
+fet("MHN1", N, 0.42, 0.5, 1, "HND", "ENB", "VSS", "VSS", LOGIC)
+fet("MHN2", N, 1, 0.5, 1, "HND", "PARK", "VSS", "VSS", "Strong against MHP1 and MHP2 for the low threshold on PARK")
+fet("MHIN", N, 0.42, 0.5, 1, "HNDB", "HND", "VSS", "VSS", LOGIC)
+fet("MHIP", P, 0.84, 0.5, 1, "HNDB", "HND", "VDDD", "VDDD", LOGIC)
+fet("MGTN", N, 0.42, 0.5, 1, "GSI", "HND", "DLY", "VSS", "Passes the ramp to MSI's gate while HND is high")
+fet("MGTP", P, 0.84, 0.5, 1, "GSI", "HNDB", "DLY", "VDDD", "Passes the upper part of the ramp")
+fet("MGD", N, 0.42, 0.5, 1, "GSI", "HNDB", "VSS", "VSS",
+    "Holds MSI's gate low until HND rises, and grounds it two gate delays after EN falls, long before the bias falls")
+# BEN = NAND(ENB, PARK): the bias stays on after EN falls until GP is parked again
+fet("MGP1", P, 0.84, 0.5, 1, "BEN", "ENB", "VDDD", "VDDD", LOGIC)
+fet("MGP2", P, 0.84, 0.5, 1, "BEN", "PARK", "VDDD", "VDDD", LOGIC)
+fet("MGN1", N, 0.42, 0.5, 1, "BEN", "ENB", "ben_1", "VSS", LOGIC)
+fet("MGN2", N, 0.42, 0.5, 1, "ben_1", "PARK", "VSS", "VSS", LOGIC)
+fet("MBIN", N, 0.42, 0.5, 1, "BENB", "BEN", "VSS", "VSS", LOGIC)
+fet("MBIP", P, 0.84, 0.5, 1, "BENB", "BEN", "VDDD", "VDDD", LOGIC)
 
 section("STRONGARM")
 fet("MS", P, 4, 0.5, 1, "ST", "CLKB", "VDDD", "VDDD", "Strobe switch")
