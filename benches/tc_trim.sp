@@ -6,6 +6,7 @@
 .param hold_start = 3m hold_tries = 4
 .include benches/supplies.spice
 .include benches/loads.spice
+.param start_delay = 0
 .include benches/trim_fsm.spice
 
 * HOLD PATH
@@ -37,7 +38,7 @@ save vref vtarget vtarget_src vddd cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done f
 alter @vdda[pwl] = [ 0 0 10u 1.5 ]
 * The search needs only its code here: a 5 us largest step gave the same code and TC as 1 us on a
 * mismatch sample at tt, in 40% of the time of the search.
-tran 5u 14m uic
+tran 5u 15m uic
 .endc
 .include benches/measure/trim_end.ctl
 .control

@@ -1,13 +1,15 @@
 * Tester and trim FSM driving the core through the FSM's output impedance
 
 * TESTER
-* 1 kHz clock rising at 1, 2, 3 ... ms; RST_N released at 0.3 ms; START high across the 1 ms edge.
-* The search ends by 13 ms.
+* 1 kHz clock rising at 1, 2, 3 ... ms; RST_N released at 0.3 ms; START high across the edge at
+* 1 ms plus start_delay, a parameter of the bench. CMP_EN rises on the next edge and DONE 12
+* cycles after it.
 Vclk clk_src 0 pulse(0 {vddd} 1m 10n 10n 0.5m 1m)
 Rclk clk_src clk 1k
 Vrst_n rst_n_src 0 pwl(0 0 0.3m 0 {0.3m + 10n} {vddd})
 Rrst_n rst_n_src rst_n 1k
-Vstart start_src 0 pwl(0 0 0.6m 0 {0.6m + 10n} {vddd} 1.6m {vddd} {1.6m + 10n} 0)
+Vstart start_src 0 pwl(0 0 {0.6m + start_delay} 0 {0.6m + start_delay + 10n} {vddd}
++ {1.6m + start_delay} {vddd} {1.6m + start_delay + 10n} 0)
 Rstart start_src start 1k
 
 * FSM

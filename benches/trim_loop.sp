@@ -6,15 +6,18 @@
 .include benches/supplies.spice
 .include benches/loads.spice
 
-* The search ends by 13 ms; VREF is read over the last 0.5 ms, after the comparator has been off for 2.5 ms.
+* START comes 4 ms after the supply ramp, so the core has settled before CMP_EN rises at 5 ms. DONE
+* rises at 17 ms, and VREF is read over the last 0.5 ms.
+.param start_delay = 3m
 .include benches/trim_fsm.spice
 
 .control
 set num_threads=1
-save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
+save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail xtop.xcmp.gp xtop.xcmp.dly xtop.xcmp.park xtop.xcmp.gsi xtop.xcmp.ben
 * A 2 us largest step gave the same code, error, strobe excursion and enable steps as 1 us at tt.
-tran 2u 16m uic
+tran 2u 20m uic
 .endc
 .include benches/measure/trim_end.ctl
 .include benches/measure/enable_steps.ctl
+.include benches/measure/after_done.ctl
 .end

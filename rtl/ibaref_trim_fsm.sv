@@ -17,14 +17,17 @@ module ibaref_trim_fsm (
     SETTLE,
     SEARCH,
     CHECK,
+    RELEASE,
     FINISHED
   } state_t;
 
   localparam logic [5:0] RESET_CODE = 6'b100000;
-  localparam int SETTLE_CYCLES = 4;
+  // The comparator hands its input pair from VTARGET to VREF on a slow ramp that ends up to
+  // 3.7 ms after cmp_en rises, so the first strobe comes 5.5 cycles after it.
+  localparam int SETTLE_CYCLES = 5;
 
   state_t     state;
-  logic [1:0] settle_count;
+  logic [2:0] settle_count;
   logic [5:0] trial_bit;
   logic       strobe;
   logic       start_sampled;
@@ -99,8 +102,8 @@ module ibaref_trim_fsm (
         IDLE, FINISHED: ;
 
         SETTLE: begin
-          settle_count <= settle_count + 2'd1;
-          if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
+          settle_count <= settle_count + 3'd1;
+          if (settle_count == 3'(SETTLE_CYCLES - 1)) begin
             state     <= SEARCH;
             trial_bit <= 6'b100000;
             code      <= 6'b100000;
@@ -116,13 +119,19 @@ module ibaref_trim_fsm (
             if (decided_code == 6'd0) begin
               state <= CHECK;
             end else begin
-              state  <= FINISHED;
+              state  <= RELEASE;
               strobe <= 1'b0;
-              cmp_en <= 1'b0;
-              done   <= 1'b1;
-              fail   <= &decided_code;
             end
           end
+        end
+
+        // The comparator is switched off a cycle after the final code, so the core's step to
+        // that code and the comparator's own step at turn-off do not add up.
+        RELEASE: begin
+          state  <= FINISHED;
+          cmp_en <= 1'b0;
+          done   <= 1'b1;
+          fail   <= &code;
         end
 
         CHECK: begin

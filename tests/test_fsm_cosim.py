@@ -17,13 +17,13 @@ HALF = 0.9
 # The target lies half a step above VREF(target), so target -1 is below VREF(0)
 # and target 63 above VREF(63).
 CASES = [
-    (45, [32, 48, 40, 44, 46, 45], 45, 0, 12.5),
-    (32, [32, 48, 40, 36, 34, 33], 32, 0, 12.5),
-    (31, [32, 16, 24, 28, 30, 31], 31, 0, 12.5),
-    (62, [32, 48, 56, 60, 62, 63], 62, 0, 12.5),
-    (63, [32, 48, 56, 60, 62, 63], 63, 1, 12.5),
-    (0, [32, 16, 8, 4, 2, 1, 0], 0, 0, 13.5),
-    (-1, [32, 16, 8, 4, 2, 1, 0], 0, 1, 13.5),
+    (45, [32, 48, 40, 44, 46, 45], 45, 0, 14.5),
+    (32, [32, 48, 40, 36, 34, 33], 32, 0, 14.5),
+    (31, [32, 16, 24, 28, 30, 31], 31, 0, 14.5),
+    (62, [32, 48, 56, 60, 62, 63], 62, 0, 14.5),
+    (63, [32, 48, 56, 60, 62, 63], 63, 1, 14.5),
+    (0, [32, 16, 8, 4, 2, 1, 0], 0, 0, 14.5),
+    (-1, [32, 16, 8, 4, 2, 1, 0], 0, 1, 14.5),
 ]
 
 
@@ -71,6 +71,12 @@ def test_search(target, trials, code, fail, done_ms, tmp_path):
     clock_low = waves["v(clk)"] < HALF
     assert clock_low[rises].all(), "cmp_clk rose while clk was high"
     assert not strobe[waves["time"] > done_ms * 1e-3 + 1e-6].any()
+
+    # FINAL CODE A CYCLE BEFORE DONE
+    # The comparator stays on for the cycle in which the core steps to the final code.
+    before = np.flatnonzero((waves["time"] > (done_ms - 0.9) * 1e-3) & (waves["time"] < (done_ms - 0.1) * 1e-3))
+    assert {code_at(waves, index) for index in before} == {code}
+    assert (waves["v(cmp_en)"][before] > HALF).all()
 
     # HELD STATE AFTER DONE
     after = np.flatnonzero(waves["time"] > done_ms * 1e-3 + 1e-6)

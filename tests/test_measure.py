@@ -369,24 +369,62 @@ def test_noise_negative_density_fails(tmp_path):
 
 
 # ENABLE STEPS
-@pytest.mark.parametrize("rise, fall, worst", [("40m", "-50m", 50.0), ("30m", "-10m", 30.0)])
-def test_enable_steps_read_each_edge(tmp_path, rise, fall, worst):
+@pytest.mark.parametrize("rise, fall", [("0.8m", "-0.3m"), ("-0.2m", "0.6m")])
+def test_enable_steps_read_each_edge(tmp_path, rise, fall):
     figures, _ = run_case("enable_steps", tmp_path, {"rise_spike": rise, "fall_spike": fall})
-    assert figures["enable_rise_step_mv"] == pytest.approx(abs(float(rise[:-1])), rel=2e-2)
-    # The fall's spike is counted from the lower end of the band, so the code step does not add.
-    assert figures["enable_fall_step_mv"] == pytest.approx(abs(float(fall[:-1])) - 0.5, rel=2e-2)
-    assert figures["enable_step_mv"] == pytest.approx(max(figures["enable_rise_step_mv"], figures["enable_fall_step_mv"]))
-    assert figures["enable_step_mv"] == pytest.approx(worst - (0.5 if worst == 50.0 else 0), rel=2e-2)
+    rise_mv, fall_mv = abs(float(rise[:-1])), abs(float(fall[:-1]))
+    assert figures["enable_rise_step_mv"] == pytest.approx(rise_mv, rel=2e-2)
+    assert figures["enable_fall_step_mv"] == pytest.approx(fall_mv, rel=2e-2)
+    assert figures["enable_step_mv"] == pytest.approx(max(rise_mv, fall_mv), rel=2e-2)
 
 
-def test_enable_steps_clean_code_change_is_no_step(tmp_path):
-    figures, _ = run_case("enable_steps", tmp_path, {"rise_spike": "0", "fall_spike": "0"})
-    assert figures["enable_rise_step_mv"] == pytest.approx(0, abs=1e-3)
-    assert figures["enable_fall_step_mv"] == pytest.approx(0, abs=1e-3)
+def test_enable_steps_follow_a_drift(tmp_path):
+    # 0.2 mV/ms over the 5.4 ms window is 1.08 mV, which a band between two levels would hide or add.
+    figures, _ = run_case("enable_steps", tmp_path, {"drift": "0.2", "rise_spike": "0.8m", "fall_spike": "-0.3m"})
+    assert figures["enable_rise_step_mv"] == pytest.approx(0.8, rel=2e-2)
+    assert figures["enable_fall_step_mv"] == pytest.approx(0.3, rel=2e-2)
+
+
+def test_enable_steps_drift_alone_is_no_step(tmp_path):
+    figures, _ = run_case("enable_steps", tmp_path, {"drift": "-0.2", "rise_spike": "0", "fall_spike": "0"})
+    assert figures["enable_rise_step_mv"] == pytest.approx(0, abs=5e-3)
+    assert figures["enable_fall_step_mv"] == pytest.approx(0, abs=5e-3)
 
 
 def test_enable_steps_short_run_gives_no_step(tmp_path):
-    figures, _ = run_case("enable_steps", tmp_path, {"stop": "13.5m"})
+    figures, _ = run_case("enable_steps", tmp_path, {"stop": "17.5m"})
     assert "enable_rise_step_mv" in figures
     assert "enable_fall_step_mv" not in figures
     assert "enable_step_mv" not in figures
+
+
+def test_enable_steps_without_cmp_en_fails(tmp_path):
+    figures, clean = run_case("enable_steps", tmp_path, edit=lambda text: text.replace("save vref cmp_en vddd", "save vref vddd"))
+    assert not clean
+    assert "enable_step_mv" not in figures
+
+
+# VREF AFTER DONE
+@pytest.mark.parametrize("tau", ["0.1m", "0.2m"])
+def test_after_done_reads_the_tail_at_half_a_millisecond(tmp_path, tau):
+    figures, _ = run_case("after_done", tmp_path, {"tau": tau})
+    seconds = float(tau[:-1]) * 1e-3
+    expected = 100 * 1e-3 * math.exp(-0.5e-3 / seconds) / 0.25
+    assert figures["vref_after_done_pct"] == pytest.approx(expected, rel=3e-2)
+
+
+@pytest.mark.parametrize("bump", ["0.2m", "-0.2m"])
+def test_after_done_sees_a_later_bump_of_either_sign(tmp_path, bump):
+    figures, _ = run_case("after_done", tmp_path, {"tau": "0.02m", "bump": bump})
+    assert figures["vref_after_done_pct"] == pytest.approx(100 * 0.2e-3 / 0.25, rel=3e-2)
+
+
+def test_after_done_short_run_gives_no_figure(tmp_path):
+    figures, _ = run_case("after_done", tmp_path, {"stop": "19m"})
+    assert "vref_after_done_pct" not in figures
+
+
+def test_after_done_without_done_fails(tmp_path):
+    figures, clean = run_case("after_done", tmp_path, edit=lambda text: text.replace("save vref done vddd", "save vref vddd"))
+    assert not clean
+    assert "vref_after_done_pct" not in figures

@@ -8,6 +8,7 @@ module fsm_bench_tb;
   localparam real TEMPERATURE = 27.0;   // C
   localparam int TYPICAL = 0;
   localparam int DONE_LIMIT = 20;       // cycles after START
+  localparam int DONE_CYCLES = 13;      // DONE after START, with or without the code-0 check
   localparam int HOLD_CYCLES = 4;       // cycles watched after DONE
   localparam int READY_LIMIT = 500;     // polls of 100 us
   localparam logic [5:0] RESET_CODE = 6'd32;
@@ -179,12 +180,10 @@ module fsm_bench_tb;
     int cycles;
     int expected;
     logic expected_flag;
-    int expected_cycles;
     int expected_strobes;
 
     expected = expected_code(target, comparator_offset);
     expected_flag = expected_fail(target, comparator_offset);
-    expected_cycles = (expected == 0) ? 12 : 11;
     expected_strobes = (expected == 0) ? 7 : 6;
 
     @(posedge clk);
@@ -202,8 +201,8 @@ module fsm_bench_tb;
       miss($sformatf("DONE still low %0d cycles after START", DONE_LIMIT));
       return;
     end
-    if (cycles != expected_cycles)
-      miss($sformatf("DONE rose %0d cycles after START, expected %0d", cycles, expected_cycles));
+    if (cycles != DONE_CYCLES)
+      miss($sformatf("DONE rose %0d cycles after START, expected %0d", cycles, DONE_CYCLES));
     if (done_rises != 1) miss($sformatf("DONE rose %0d times", done_rises));
     if (code !== expected[5:0]) miss($sformatf("code %0d, expected %0d", code, expected));
     if (fail !== expected_flag) miss($sformatf("FAIL %b, expected %b", fail, expected_flag));
@@ -360,22 +359,22 @@ module fsm_bench_tb;
 
     // START again during a search.
     restart_case("restart in the settling wait", midpoint(10), midpoint(50), 1);
-    restart_case("restart at the first trial", midpoint(50), midpoint(10), 4);
-    restart_case("restart in the search", midpoint(33), midpoint(31), 7);
-    restart_case("restart at the last decision", midpoint(20), midpoint(62), 9);
-    restart_case("restart at the code-0 check", level[0] - step(0) / 2.0, midpoint(0), 10);
-    restart_case("restart from the code-0 check to the top", midpoint(0), level[63] + step(62) / 2.0, 10);
+    restart_case("restart at the first trial", midpoint(50), midpoint(10), 5);
+    restart_case("restart in the search", midpoint(33), midpoint(31), 8);
+    restart_case("restart at the last decision", midpoint(20), midpoint(62), 10);
+    restart_case("restart at the code-0 check", level[0] - step(0) / 2.0, midpoint(0), 11);
+    restart_case("restart from the code-0 check to the top", midpoint(0), level[63] + step(62) / 2.0, 11);
 
     // RST_N during a search, then a whole search.
     reset_case("reset in the settling wait", midpoint(40), 2, 1'b0, 1'b0);
     search_case("search after reset in the settling wait", midpoint(40), 0.0);
-    reset_case("reset during a strobe", midpoint(25), 6, 1'b1, 1'b1);
+    reset_case("reset during a strobe", midpoint(25), 7, 1'b1, 1'b1);
     search_case("search after reset during a strobe", midpoint(25), 0.0);
-    reset_case("reset between strobes", midpoint(45), 8, 1'b0, 1'b0);
+    reset_case("reset between strobes", midpoint(45), 9, 1'b0, 1'b0);
     search_case("search after reset between strobes", midpoint(45), 0.0);
-    reset_case("reset during the code-0 check", level[0] - step(0) / 2.0, 11, 1'b1, 1'b1);
+    reset_case("reset during the code-0 check", level[0] - step(0) / 2.0, 12, 1'b1, 1'b1);
     search_case("search after reset during the code-0 check", midpoint(0), 0.0);
-    reset_case("reset after DONE", midpoint(62), 13, 1'b0, 1'b0);
+    reset_case("reset after DONE", midpoint(62), 15, 1'b0, 1'b0);
     search_case("search after reset after DONE", midpoint(62), 0.0);
 
     $display("failures = %0d", failures);

@@ -1,8 +1,8 @@
 * VREF step at each edge of CMP_EN
-* Needs the saved waveforms vref, cmp_en and vddd. The step is how far VREF leaves the band between
-* its mean just before the edge and its mean once settled after it, so a code applied on the same
-* edge counts only where it overshoots. After the rise VREF is settled 1.5 to 2 ms on; after the
-* fall, over the last 0.5 ms of the run, which must end at least 1 ms after it.
+* Needs the saved waveforms vref, cmp_en and vddd. A straight line is fitted to VREF over the 0.4 ms
+* before the edge, and the step is the largest distance of VREF from that line after it: up to the
+* first strobe, 5.4 ms after the rise, and to the end of the run after the fall, which must come at
+* least 1 ms later. A drift that the line follows therefore neither hides a step nor makes one.
 .control
 let last = length(time) - 1
 let half_en = v(vddd)[last] / 2
@@ -20,16 +20,19 @@ while edge < 2
   let edge_ok = 0
   if edge = 0
     let t_edge = t_en_rise
-    let t_from = t_en_rise + 1.5m
-    let t_to = t_en_rise + 2m
-    if t_en_rise > 100u
+    let t_to = t_en_rise + 5.4m
+    if t_en_fall > t_en_rise
+      if t_en_fall < t_to
+        let t_to = t_en_fall - 1u
+      end
+    end
+    if t_en_rise > 0.5m
       if t_end > t_to
         let edge_ok = 1
       end
     end
   else
     let t_edge = t_en_fall
-    let t_from = t_end - 0.5m
     let t_to = t_end
     if t_en_fall > t_en_rise
       if t_end > t_en_fall + 1m
@@ -38,26 +41,17 @@ while edge < 2
     end
   end
   if edge_ok = 1
-    let t_before = t_edge - 100u
+    let t_fit = t_edge - 0.4m
+    let t_middle = t_edge - 0.2m
     let t_settle = t_edge - 1u
-    meas tran level_before avg v(vref) from=$&t_before to=$&t_settle
-    meas tran level_after avg v(vref) from=$&t_from to=$&t_to
-    meas tran level_high max v(vref) from=$&t_edge to=$&t_from
-    meas tran level_low min v(vref) from=$&t_edge to=$&t_from
-    let band_high = level_before
-    let band_low = level_after
-    if level_after > level_before
-      let band_high = level_after
-      let band_low = level_before
-    end
-    let step = 0
-    if level_high - band_high > step
-      let step = level_high - band_high
-    end
-    if band_low - level_low > step
-      let step = band_low - level_low
-    end
-    let edge_mv = 1000 * step
+    meas tran level_early avg v(vref) from=$&t_fit to=$&t_middle
+    meas tran level_late avg v(vref) from=$&t_middle to=$&t_settle
+    let slope = (level_late - level_early) / (t_settle - t_fit) * 2
+    let level_mid = (level_early + level_late) / 2
+    let t_mid = (t_fit + t_settle) / 2
+    let distance = abs(v(vref) - level_mid - slope * (time - t_mid))
+    let inside = (time ge t_edge) * (time le t_to)
+    let edge_mv = 1000 * vecmax(distance * inside)
     if edge = 0
       echo "enable_rise_step_mv = $&edge_mv"
     else
@@ -69,7 +63,7 @@ while edge < 2
     let steps_found = steps_found + 1
   else
     if edge = 0
-      echo "CMP_EN has no rising edge with 2 ms of run after it, so no enable step"
+      echo "CMP_EN has no rising edge with 0.5 ms before it and 5.4 ms of run after it, so no enable step"
     else
       echo "CMP_EN has no falling edge with 1 ms of run after it, so no enable step"
     end

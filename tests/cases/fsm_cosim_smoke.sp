@@ -39,7 +39,7 @@ Alatch above_d cmp_clk_d null cmp_off_d cmp_out_d null strobe_latch
 
 .control
 set num_threads=1
-tran 10u 14m
+tran 10u 16m
 
 * FINAL STATE
 * Control vectors get names of their own, because a let on a node name replaces that node's waveform.
