@@ -13,7 +13,7 @@
 
 .control
 set num_threads=1
-save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail xtop.xcmp.gp xtop.xcmp.dly xtop.xcmp.park xtop.xcmp.gsi xtop.xcmp.ben
+save vref vtarget vtarget_src vddd cmp_en cmp_clk bit0 bit1 bit2 bit3 bit4 code5 done fail
 * A 2 us largest step gave the same code, error, strobe excursion and enable steps as 1 us at tt.
 tran 2u 20m uic
 .endc
