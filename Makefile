@@ -1,6 +1,8 @@
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT must name the folder that holds the $(PDK) kit)
+endif
 ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif

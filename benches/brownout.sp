@@ -1,6 +1,5 @@
 * IBAREF return after VDDA dips
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
 .include benches/supplies.spice

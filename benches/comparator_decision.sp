@@ -1,5 +1,4 @@
 * IBAREF comparator decisions at the largest and smallest trim inputs
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/ibaref_comparator.spice
 .include benches/nominal.spice
 

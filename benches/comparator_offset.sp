@@ -1,5 +1,4 @@
 ibaref_comparator input offset, kickback and disabled input capacitance
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/ibaref_comparator.spice
 
 * VREF SOURCE, 3 MOHM AND 2 PF

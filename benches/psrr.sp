@@ -1,6 +1,5 @@
 * IBAREF supply rejection at 100 Hz, 1 kHz and 10 kHz
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
 .param ripple = 10m

@@ -1,6 +1,5 @@
 * IBAREF settling after a 10 us supply ramp
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0 t_force = 100u
 .include benches/supplies.spice

@@ -1,6 +1,5 @@
 * IBAREF start-up on a 10 ms supply ramp
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10m vddd_delay = 0 t_force = 10.2m
 .include benches/supplies.spice

@@ -1,6 +1,5 @@
 * IBAREF temperature coefficient after the FSM's trim search
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
 .param hold_start = 3m hold_tries = 4

@@ -1,6 +1,5 @@
 * IBAREF trim steps over all 64 codes
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 0
 .param t_count = 3m dwell = 3m

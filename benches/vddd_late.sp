@@ -1,6 +1,5 @@
 * IBAREF with VDDD rising 3 ms after VDDA
 .include spice/ibaref_top.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/nominal.spice
 .param vdd_ramp = 10u vddd_delay = 3m t_force = 100u
 .include benches/supplies.spice

@@ -1,7 +1,7 @@
 #!/bin/bash
 set -euo pipefail
 
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}
 if [ ! -f "$flow_home/Makefile" ]; then
     echo "no OpenROAD flow scripts in $flow_home" >&2
     exit 1

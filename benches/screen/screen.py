@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import json
+import os
 import re
 import subprocess
 import sys
@@ -14,7 +15,6 @@ from core_netlist import Core, core_netlist  # noqa: E402
 from metrics import ScreenError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
 NOMINAL = 0.22419
 CORNERS = {"tt": ("tt", "nom", "typical", 1.8), "ss": ("ss", "high", "high", 1.6), "ff": ("ff", "low", "low", 1.95)}
 SUPPLIES = (1.4, 1.5, 1.8)
@@ -28,18 +28,25 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
 
 
 # DECKS
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise ScreenError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
+
+
 def header(process):
     _, res, cap, vddd = CORNERS[process]
+    models = kit()
     rescap = f"res_{res}__cap_{cap}" if process != "tt" else "res_typical__cap_typical"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {KIT}/continuous/parameters_fet_{process}.spice",
-              f".include {KIT}/continuous/parameters_res_{res}.spice",
-              f".include {KIT}/continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice"]
-    lines += [f".include {KIT}/continuous/models_{part}.spice"
+    lines += [f".include {models}/continuous/parameters_fet_{process}.spice",
+              f".include {models}/continuous/parameters_res_{res}.spice",
+              f".include {models}/continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice"]
+    lines += [f".include {models}/continuous/models_{part}.spice"
               for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/{rescap}.spice", f".include {KIT}/rescap/{rescap}__lin.spice",
+    lines += [f".include {models}/corners/{process}.spice", f".include {models}/corners/{process}/specialized_cells.spice",
+              f".include {models}/rescap/{rescap}.spice", f".include {models}/rescap/{rescap}__lin.spice",
               f".param vddd={vddd}"]
     return "\n".join(lines)
 

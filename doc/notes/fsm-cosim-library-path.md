@@ -1,6 +1,6 @@
 # Giving d_cosim the library path
 
-ngspice does not expand `$ROOT` in a `.model` line. With `simulation="$ROOT/build/cosim/ibaref_trim_cosim.so"` in a plain ngspice run, d_cosim looked for `/usr/local/lib/ngspice/$ROOT/...`. The failed load is only an instance message (`d_cosim failed to load simulation binary`), and the transient then runs to the end with every output held at 0. A test must look for that message, or it reads a stuck bus as a result.
+ngspice does not expand `$ROOT` in a `.model` line. With `simulation="$ROOT/build/cosim/ibaref_trim_cosim.so"` in a plain ngspice run, d_cosim looked for a relative path starting with `$ROOT` under its own library folder. The failed load is only an instance message (`d_cosim failed to load simulation binary`), and the transient then runs to the end with every output held at 0. A test must look for that message, or it reads a stuck bus as a result.
 
 `altermod` cannot set the path from `.control` either, because it evaluates the new value as a number. A `cd $ROOT` before `tran` does load a relative path, but `cd $inputdir` after it did not return to the deck's folder in batch mode, and `print >` then wrote its file into the project root.
 
