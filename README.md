@@ -145,13 +145,13 @@ While designing, one bench at one corner is run with `signoff sim signoff/ibaref
 | CMP_CLK | in | VDDD | Comparator strobe: the decision is taken on the rising edge |
 | CMP_OUT | out | VDDD | High when VREF is above VTARGET |
 
-The FSM (`rtl/ibaref_trim_fsm.sv`) drives the top level's trim bus and comparator controls, and it puts the true code on its own pins for the fuses. It resets to code 32, waits 4 cycles after START, then decides one bit a cycle from the MSB: a trial code on a rising clock edge, the strobe on the falling edge, the decision read on the next rising edge. A bit is kept while VREF is below VTARGET. A search that ends at code 0 strobes code 0 once more, and FAIL is asserted at code 63, or at code 0 with VREF(0) above VTARGET. After DONE the comparator is off and the FSM's clock is gated.
+The FSM (`rtl/ibaref_trim_fsm.sv`) drives the top level's trim bus and comparator controls, and it puts the true code on its own pins for the fuses. It resets to code 32, raises CMP_EN on the edge after START, waits 5.5 cycles for the comparator to take over VREF, then decides one bit a cycle from the MSB: a trial code on a rising clock edge, the strobe on the falling edge, the decision read on the next rising edge. A bit is kept while VREF is below VTARGET. A search that ends at code 0 strobes code 0 once more, and FAIL is asserted at code 63, or at code 0 with VREF(0) above VTARGET. CMP_EN falls and DONE rises one cycle after the final code, and then the FSM's clock is gated.
 
 ## Trim procedure
 
 - Hold the part at 27 C with VDDA at 1.5 V and VDDD powered, and force VTARGET to the declared nominal through the tester's source.
-- Release RST_N, clock at 1 kHz, and raise START across one rising edge. DONE rises 11 or 12 cycles later.
-- Wait at least 2.5 ms after DONE before measuring VREF, because the comparator's input charge leaves VREF when it is powered off.
+- Release RST_N, clock at 1 kHz, and raise START across one rising edge. DONE rises 13 cycles later.
+- Wait 0.5 ms after DONE, then measure VREF.
 - With FAIL asserted, the code is at an end of the range (63 with VREF below target, or 0 with VREF above it). Such a part is rejected.
 
 ## Repository

@@ -191,11 +191,12 @@ The stretch goal of 60 dB at 100 Hz is missed at every corner. The paper that th
 
 - Hold the part at 27 C with VDDA at 1.5 V and VDDD powered, and force VTARGET to 224.19 mV through the tester's source.
 - Release RST_N, run CLK at 1 kHz, and raise START across one rising edge of CLK.
-- The controller waits 4 cycles for the core and comparator to settle, then decides one bit each cycle from the MSB. A trial code is applied on a rising edge and the comparator is strobed on the falling edge. A bit is kept while VREF is below VTARGET, so the search ends at the highest code whose VREF is below the target, and the trimmed VREF lies up to one step under it. DONE rises 11 or 12 cycles after START.
-- Wait at least 2.5 ms after DONE before VREF is measured, because the comparator's input charge leaves VREF when CMP_EN falls.
+- CMP_EN rises on the next rising edge. The controller waits 5.5 cycles, while the comparator's input pair is handed from VTARGET to VREF, then decides one bit each cycle from the MSB. A trial code is applied on a rising edge and the comparator is strobed on the falling edge. A bit is kept while VREF is below VTARGET, so the search ends at the highest code whose VREF is below the target, and the trimmed VREF lies up to one step under it.
+- The last decision sets the final code on its rising edge, and CMP_EN falls and DONE rises one cycle later. DONE rises 13 cycles after the edge that samples START, with or without the code-0 check.
+- Wait 0.5 ms after DONE, then measure VREF.
 - Read the code from TRIM[5:0] and blow it into the fuses.
 
-The final code is applied and CMP_EN falls on the clock edge that raises DONE. The comparator's input charge then pulls VREF down by 40 to 66 mV within nanoseconds (enable steps of trim_loop at 1.5 V and 27 C, CI, extracted core and comparator; design note on the VREF steps at each edge of CMP_EN), and VREF, a high-impedance node, recovers on the core's own time constant. It is back within 1 mV about 25 us later at tt, within 0.02 mV 0.3 ms after DONE and within 0.002 mV 1 ms after it at every corner. The trim_loop bench, whose trimmed figures are given above, reads VREF at least 2.5 ms after DONE. These recovery figures are a one-off waveform reading outside the make targets. The trim_loop decks that `signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.5 --at temp=27` wrote on commit 0271aa5 (2026-12-24, extracted core, comparator schematic) were run again directly in ngspice, outside the make targets, with VREF measured after DONE, and gave the same codes and errors as CI.
+The comparator does not load VREF while it powers up or down. Its preamplifier's gate is parked on VTARGET while CMP_EN is low and for about 1.5 to 3.5 ms after CMP_EN rises, then a minimum switch joins it to VREF on a slow ramp, and that switch opens before the bias is switched off (design note on the comparator's quiet enable). ENABLE_FIGURES
 
 FAIL is asserted in two cases:
 
