@@ -2,7 +2,7 @@
 
 The trim comparator is powered only while CMP_EN is high, and its preamplifier pair (MIP and MIN, pfet_01v8, W 175 um, L 4 um, five fingers each) has its gates on VREF and VTARGET. We change how the pair is connected, not how it is biased. MIP's gate moves to a new node GP. While the comparator is off, and while it powers up, GP is parked on INN, so the tester's source on VTARGET supplies the pair's charge. Only after the preamplifier has settled does a minimum-size switch connect GP to VREF, and it does so slowly, on a ramp. When CMP_EN falls, that switch opens before the tail is allowed to collapse. The size of the pair, its bias and the rest of the comparator stay as they are.
 
-This is a plan. Nothing in the product is changed yet, and it is to be reviewed before it is built.
+This was the plan of the change, reviewed before it was built. The section "As built" at the end gives what the comparator now holds where it differs from the plan.
 
 ## Where it stands
 
@@ -120,4 +120,11 @@ The plan was given with the specification alone to a reviewer who had no part in
 - DONE rises a stated number of cycles after START, and a row holds VREF 0.5 ms after DONE before the trim procedure's wait is cut to 0.5 ms.
 - With the comparator off, VREF sees 0.02 pF of it instead of 0.79 pF, so the core's settling and start-up rows are run again on the changed load.
 
-The change is not built in this step. The whole-circuit configuration already prints today's steps at every corner (38 to 59 mV), and the row that holds them to 1 mV stands open until the change is built.
+## As built
+
+The comparator's schematic follows the plan with the changes after the review, and with these differences:
+
+- MSI's gate is held low by logic until PARK is low. HND is NOR(ENB, PARK), with weak series pull-ups so that it rises only once PARK is well under MSK's threshold, and HNDB is its inverse. The transmission gate MGTN and MGTP passes DLY to GSI while HND is high, and MGD grounds GSI while HNDB is high. Both gate devices are at L 0.5 um.
+- A feedback device MKF pulls PARK to VSS once HND rises. Without it PARK and HND rested half-way, where MGD and the half-open transmission gate together sank the ramp current, and DLY stopped at 0.55 V with GP still parked (design note on the comparator's quiet enable).
+
+The first trim_loop runs of the built schematic, with the FSM's new timing and the fitted-line step measurement, gave VREF steps of at most 0.30 mV at the rise and 0.19 mV at the fall at tt, ss_cold and ff_hot (`signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --schematic --samples 0` on commit 0e17964, schematic core and comparator). The sign-off figures on the drawn blocks are in the datasheet.
