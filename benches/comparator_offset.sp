@@ -24,10 +24,16 @@ Xen en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
 
 Xdut vddd 0 inp_pin inn clk en out ibaref_comparator
 
+* ENABLED STATE
+* Each trial starts where a long enable leaves the comparator, with DLY at VDDD and GP on INP. DLY
+* is held there for the operating point because without it the solver can land on the unstable
+* balance of PARK against HND with DLY at VSS, which parks GP on INN again by the strobe 20 us later.
+.ic v(xdut.dly)={vddd}
+
 .control
 set num_threads=1
 option reltol=1e-4
-save inp inn out vddd inp_pin vprobe#branch xdut.sa xdut.sb
+save inp inn out vddd inp_pin vprobe#branch xdut.sa xdut.sb xdut.gp
 
 * OFFSET SEARCH
 * Each trial starts from the operating point with EN high and strobes once. Eleven halvings of
@@ -36,6 +42,7 @@ set low = 0.23976
 set high = 0.26024
 set failed = 0
 set trial = 1
+set gp_lag = 0
 repeat 11
   let middle = ($low + $high) / 2
   alter vtarget dc = $&middle
@@ -44,6 +51,16 @@ repeat 11
   meas tran vout find v(out) at=29u
   meas tran vset find v(xdut.sa) at=23u
   meas tran vreset find v(xdut.sb) at=23u
+  meas tran gp_before find v(xdut.gp) at=19.9u
+  meas tran inp_before find v(inp) at=19.9u
+  let lag = 1000 * abs(gp_before - inp_before)
+  if lag > $gp_lag
+    set gp_lag = "$&lag"
+  end
+  if lag > 0.1
+    echo error: GP is not on INP before the strobe in trial $trial
+    set failed = 1
+  end
   let half = vdd_level / 2
   let margin = 0.3 * vdd_level
   if abs(vset - vreset) < 2 * margin
@@ -99,6 +116,7 @@ let offset = 1000 * (($low + $high) / 2 - 0.25)
 echo offset_mv = $&offset
 echo kickback_mv = $kick_text
 echo cin_off_pf = $&cin
+echo gp_lag_mv = $gp_lag
 quit 0
 .endc
 .end
