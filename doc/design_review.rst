@@ -274,9 +274,9 @@ Comparator enable and disable
 
 The plan of the comparator's enable rework ("IBAREF comparator enable and disable: plan of the change")
 was given with the specification alone to a reviewer who had no part in it. Its cases are V1 to V11.
-The change is not built yet, so no case is covered by a run of the built circuit. The row
-cmp_enable_step prints today's steps at every corner (38 to 59 mV in the trim_loop runs on the
-extracted core and comparator) and stands open.
+The change is built. The schematic figures below come from the runs listed in the design note on the
+comparator's quiet enable (sources of commit 0af2865), and the rows named here run in CI on the
+extracted core and comparator.
 
 .. list-table::
    :header-rows: 1
@@ -294,63 +294,73 @@ extracted core and comparator) and stands open.
      - high
      - Halve the ramp current with a 16-device stack (0.42 and 0.52 mV in the same deck), and move the
        first strobe to 5.5 ms.
-     - Not built. To be held by trim_loop at ss_cold with VTARGET moved by three sigma, at 1.4 and 1.8 V.
+     - cmp_enable_step at every corner in CI. Scratch trim_loop at ss_cold with VTARGET 1.9 mV
+       further from VREF: 0.360 mV at 1.4 V and 0.238 mV at 1.8 V (schematic).
    * - V2
      - The band between the levels before and after an edge hides a step that rides the drift: 0.016 mV
        read at ff_hot for 0.155 to 0.27 mV in the review's deck.
      - medium
      - Measure the step against a baseline run with a later edge or a fitted drift.
-     - Not built. The measurement now in trim_loop uses the band, which is adequate for today's steps
-       of tens of millivolts and must be replaced with the change.
+     - benches/measure/enable_steps.ctl fits a line over the 0.4 ms before each edge; its tests include
+       a 0.2 mV/ms drift under steps of either sign. trim_loop starts the search 4 ms after the
+       supply ramp, so VREF has settled before CMP_EN rises.
    * - V3
      - At ff, 70 C, 1.8 V PARK falls at 0.516 V on DLY while GP is already 10% across at 0.535 V, so a
        low-threshold MSI starts the transfer while MSK conducts (0.27 mV at 3 MOhm).
      - medium
      - Hold MSI's gate low by logic until PARK is low.
-     - Not built.
+     - HND = NOR(ENB, PARK) and the feedback MKF. Scratch trim_loop at ff_hot: PARK under 10 mV at DLY
+       0.543 V, GP leaves INN at 0.5435 V, rise step 0.011 mV (schematic).
    * - V4
      - No budget for coupling from the new fast nodes into VREF. 1 fF from a 1.8 V edge moves 2 pF by
        0.9 mV (hand).
      - medium
      - At most 0.1 fF in all, checked on the extracted comparator.
-     - Not built.
+     - V4_COVER
    * - V5
      - Nothing checks GP against VREF at the strobes, and a ramp 1.9 times slower misses the handover
        budget.
      - low
      - GP within 0.1 mV of VREF at every strobe in trim_loop, comparator_decision and comparator_offset.
-     - Not built.
+     - comparator_offset fails a trial whose GP is more than 0.1 mV off INP before the strobe, and
+       comparator_decision prints gp_lag_mv. Scratch trim_loop: GP within 0.1 mV of VREF 2.11, 3.52 and
+       1.69 ms after CMP_EN rises at tt, ss_cold and ff_hot, and 2.67 to 4.42 ms over 10 samples at
+       ss_cold, against the first strobe at 5.5 ms (schematic).
    * - V6
      - The fall step is MSI's own charge (0.21 to 0.41 fC, 0.105 to 0.203 mV on 2 pF), and the plan did
        not state the capacitance on VREF.
      - low
      - State it; the budget fails only below about 0.4 pF.
-     - Not built.
+     - The fall step at each corner is printed by trim_loop (cmp_enable_step). VREF carries the 2 pF
+       next stage, 0.05 pF of estimated wiring and the core's own load device.
    * - V7
      - No number for leakage out of VREF with the comparator off. The review's runs give 0.5 to 2.1 pA at
        ff, 70 C, and the kit models carry no gate tunnelling.
      - low
      - At most 10 pA.
-     - Not built.
+     - cmp_off_vref_current at every corner (comparator_off bench).
    * - V8
      - A new rise of CMP_EN restarts the 1.96 ms handover at ss_cold.
      - low
      - The FSM restarts its wait on every rise.
-     - Not built. The review's runs of 50 ns to 1 us low pulses gave no step above 0.67 mV.
+     - The FSM's settling wait restarts on every START. Scratch trim_loop at ss_cold with low pulses of
+       50 ns, 1 us and 100 us on CMP_EN during the handover: 0.318 mV largest (schematic).
    * - V9
      - The cut of the wait after DONE from 2.5 to 0.5 ms rests on the plan's own early runs, and DONE's
        cycle count was given as 12 or 13.
      - low
      - An exact cycle count and a row for VREF 0.5 ms after DONE.
-     - Not built. The trim procedure keeps its 2.5 ms wait.
+     - DONE rises 13 cycles after the edge that samples START (fsm_bench, DONE_CYCLES, and the
+       cosimulation tests). Row vref_after_done (0.05%) at every corner in CI.
    * - V10
      - With the comparator off VREF sees 0.02 pF of it instead of 0.79 pF.
      - low
      - Run the core's settling and start-up rows again on the changed load.
-     - Not built.
+     - settle_fast_ramp, startup_slow_ramp and the brownout rows at every corner in CI, and
+       cmp_off_input_cap. Schematic runs at ss_cold: settling 1.29 ms, brown-out return 1.25 ms.
    * - V11
      - No budget for the added gate area (about 1,290 um²) or the run time that trim_loop and
        comparator_decision gain.
      - low
      - Budget both.
-     - Not built.
+     - V11_COVER
