@@ -80,8 +80,10 @@ fet("MKN", N, 2, 0.5, 1, "PARK", "DLY", "VSS", "VSS",
     "Wide against MKP, so PARK falls with DLY near 0.5 V, well before MSI's gate reaches VREF plus a threshold")
 fet("MKP", P, 0.42, 8, 1, "PARK", "DLY", "VDDD", "VDDD", "Weak pull-up of PARK, long to keep the inverter's threshold low")
 # Without this feedback PARK and HND rest half-way, where MGD and the transmission gate together
-# sink the ramp current and DLY stops.
-fet("MKF", N, 0.42, 0.5, 1, "PARK", "HND", "VSS", "VSS", "Pulls PARK fully low once HND rises, so the handover starts cleanly")
+# sink the ramp current and DLY stops. MKG lets it act only once DLY is up, because with DLY low
+# MKF and the NOR form a latch that can power up with PARK low and GP left unparked.
+fet("MKF", N, 0.42, 0.5, 1, "PARK", "HND", "mkf_1", "VSS", "Pulls PARK fully low once HND rises, so the handover starts cleanly")
+fet("MKG", N, 2, 0.5, 1, "mkf_1", "DLY", "VSS", "VSS", "Wide as MKN, so it conducts from the same DLY as the inverter's threshold")
 # HND = NOR(ENB, PARK): MSI's gate follows DLY only while enabled and with PARK low
 fet("MHP1", P, 0.42, 1, 1, "hnd_1", "ENB", "VDDD", "VDDD", "Weak series pull-up, so HND rises only when PARK is well under MSK's threshold")
 fet("MHP2", P, 0.42, 1, 1, "HND", "PARK", "hnd_1", "VDDD", "As MHP1")
