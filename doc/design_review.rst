@@ -364,3 +364,40 @@ extracted core and comparator.
      - low
      - Budget both.
      - V11_COVER
+
+The handover logic as built (HND, HNDB and the feedback MKF, which the plan left open) was given with the
+specification and the plan's section "As built" to a second reviewer who had no part in it. It worked its
+cases in ngspice on the comparator alone and by hand. Its cases are V12 and V13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V12
+     - With DLY low, MKF and the NOR form a latch with a second stable state, PARK low and HND high.
+       VDDD ramping with EN already high (an FSM output before reset) lands in it at ff_hot on 100 ns
+       and 1 ms ramps and at tt on a 100 ns ramp. GP is never parked, follows VDDD while the bias comes
+       up, and MSI dumps about 1.57 pF times 1.7 V into VREF when DLY reaches its threshold: VREF
+       moves by 11 to 12 mV about 2 ms after the ramp.
+     - medium
+     - MKG (nfet W 2 um, L 0.5 um, gate DLY) in series with MKF, so the feedback acts only once DLY is
+       near MKN's threshold.
+     - Row cmp_powerup_step (comparator_powerup bench) at every corner. On the schematic it gives
+       0.09 to 0.20 mV with MKG and 12.9 mV at ff_hot without it (scratch copy of the bench).
+   * - V13
+     - The plan's wire-load estimates on GP, DLY and GSI (20, 10 and 5 fF) are not in the schematic.
+     - low
+     - None. The comparator is drawn, every row simulates its extracted netlist, and its LVS reads the
+       committed netlist, which must hold no ideal capacitor.
+     - The comparator's extracted netlist in every row of the whole circuit.
+
+Checked and within budget by the second reviewer: the latch releases on EN-low pulses of 50 ns to
+100 us, HND rises only with PARK at 0.59 to 0.68 V and MKF then takes PARK to VSS within 0.2 us, MSI and
+MSK never conduct together beyond that switch-over, a power-up with EN low moves VREF by at most
+0.01 mV, and the charge of MSI at the fall is at most 0.54 fC (0.27 mV on 2 pF by hand, 0.225 mV in
+ngspice at ff_hot).
