@@ -126,5 +126,6 @@ The comparator's schematic follows the plan with the changes after the review, a
 
 - MSI's gate is held low by logic until PARK is low. HND is NOR(ENB, PARK), with weak series pull-ups so that it rises only once PARK is well under MSK's threshold, and HNDB is its inverse. The transmission gate MGTN and MGTP passes DLY to GSI while HND is high, and MGD grounds GSI while HNDB is high. Both gate devices are at L 0.5 um.
 - A feedback device MKF pulls PARK to VSS once HND rises. Without it PARK and HND rested half-way, where MGD and the half-open transmission gate together sank the ramp current, and DLY stopped at 0.55 V with GP still parked (design note on the comparator's quiet enable).
+- MKG, gated by DLY, sits in series with MKF. Without it the feedback and the NOR formed a latch that could power up with PARK low while EN was already high, and GP then reached VREF unparked (second review, case V12).
 
 The first trim_loop runs of the built schematic, with the FSM's new timing and the fitted-line step measurement, gave VREF steps of at most 0.30 mV at the rise and 0.19 mV at the fall at tt, ss_cold and ff_hot (`signoff sim signoff/ibaref.toml trim_loop --corner tt,ss_cold,ff_hot --schematic --samples 0` on commit 0e17964, schematic core and comparator). The sign-off figures on the drawn blocks are in the datasheet.

@@ -12,6 +12,12 @@ The first netlist had no MKF. PARK fell slowly as DLY crossed the inverter's thr
 
 MKF (nfet, W 0.42 um, L 0.5 um) pulls PARK to VSS once HND rises. The feedback makes the half-way state unstable, so PARK drops fully within microseconds and the ramp continues on the 10 pF alone.
 
+### The feedback latched at power-up
+
+With DLY low, MKF and the NOR still formed a latch, and PARK low with HND high was a second stable state. When VDDD ramped with EN already high, as an FSM output may before reset, the comparator landed in it at ff_hot on 100 ns and 1 ms ramps and at tt on a 100 ns ramp. MSK then never parked GP, GP followed VDDD while the bias came up, and MSI dumped its charge into VREF once DLY reached its threshold. VREF moved by 12.9 mV at ff_hot (comparator_powerup bench on a scratch copy with the earlier netlist).
+
+MKG (nfet, W 2 um, L 0.5 um, gate DLY) now sits in series with MKF, so the feedback can hold PARK low only once DLY is near MKN's threshold, and at DLY = 0 MKP always wins. The comparator_powerup bench ramps VDDD in 100 ns and in 1 ms with EN high, and its row holds the VREF step to 1 mV at every corner (0.09 to 0.20 mV on the schematic).
+
 ### The offset bench started half-way
 
 The half-way state is still a solution of the DC equations, with DLY at VSS, PARK near 0.65 V and HND near 0.74 V. comparator_offset starts each trial from the operating point with EN high, and the solver landed on that state in some trials. The strobe then tipped PARK high, MSK parked GP on INN, and the latch compared INN with itself. In the first 30-sample run sample 26 read -2.615 mV with a kick on INP of 0.0003 mV, and the sigma was 0.596 mV against the 0.5 mV limit.
