@@ -52,40 +52,47 @@ proc pmos {kind} {string match pfet* [model $kind]}
 
 proc polygap {kind} {expr {[pmos $kind] ? 0.32 : 0.275}}
 
-proc cell {kind nf} {
+# A flipped device has its gate contacts below the diffusion instead of above it.
+proc cell {kind nf {flip 0}} {
     global cells
-    if {![info exists cells($kind/$nf)]} {
-        set cells($kind/$nf) [magic::gencell_makecell sky130::sky130_fd_pr__[model $kind] \
-            w [width $kind] l [length $kind] nf $nf topc 1 botc 0 guard 0]
+    if {![info exists cells($kind/$nf/$flip)]} {
+        set cells($kind/$nf/$flip) [magic::gencell_makecell sky130::sky130_fd_pr__[model $kind] \
+            w [width $kind] l [length $kind] nf $nf topc [expr {!$flip}] botc $flip guard 0]
     }
-    return $cells($kind/$nf)
+    return $cells($kind/$nf/$flip)
 }
 
 # One device with its diffusion top at ytop. Columns are listed left to right, then one gate net
-# per finger. Column pins are routed down and gate pins up into the channels around the row.
-proc device {row kind nf x ytop columns gates} {
+# per finger. Column pins are routed down and gate pins up into the channels around the row; a
+# flipped device routes its columns up and its gates down.
+proc device {row kind nf x ytop columns gates {flip 0}} {
     global down up
     set w [width $kind]
     set yd [expr {$ytop - $w / 2.0}]
-    set origin [expr {$yd + ([pmos $kind] ? 0.18 : 0.155)}]
+    set shift [expr {[pmos $kind] ? 0.18 : 0.155}]
+    set origin [expr {$flip ? $yd - $shift : $yd + $shift}]
     box values [um $x] [um $origin] [um $x] [um $origin]
-    getcell [cell $kind $nf] child 0 0
+    getcell [cell $kind $nf $flip] child 0 0
     set p [pitch $kind]
+    set ycolumn [expr {$flip ? $ytop - 0.1 : $ytop - $w + 0.1}]
+    set ygate [expr {$flip ? $ytop - $w - [polygap $kind] : $ytop + [polygap $kind]}]
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend down($row) [list [expr {$x + ($k - $nf / 2.0) * $p}] [expr {$ytop - $w + 0.1}] [lindex $columns $k]]
+        set pin [list [expr {$x + ($k - $nf / 2.0) * $p}] $ycolumn [lindex $columns $k]]
+        if {$flip} {lappend up($row) $pin} else {lappend down($row) $pin}
     }
     for {set k 0} {$k < $nf} {incr k} {
-        lappend up($row) [list [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] [expr {$ytop + [polygap $kind]}] [lindex $gates $k]]
+        set pin [list [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] $ygate [lindex $gates $k]]
+        if {$flip} {lappend down($row) $pin} else {lappend up($row) $pin}
     }
 }
 
 # A row is a list of {kind nf columns gates gap}, placed left to right from x = 1.5.
-proc place_row {row spec ytop} {
+proc place_row {row spec ytop {flip 0}} {
     set x 1.5
     foreach entry $spec {
         lassign $entry kind nf columns gates gap
         set x [expr {$x + $gap + [halfwidth $kind $nf]}]
-        device $row $kind $nf $x $ytop $columns $gates
+        device $row $kind $nf $x $ytop $columns $gates $flip
         set x [expr {$x + [halfwidth $kind $nf]}]
     }
     set ::xend($row) $x
