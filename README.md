@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script, passes DRC, LVS and its offset row in its own sign-off, and the rows simulate its extracted netlist too. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script and passes DRC and LVS in its own sign-off, and the rows simulate its extracted netlist too; with the handover of its pair's gate drawn, its offset row there fails on samples whose offset search starts from a second operating point of the handover's logic. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -63,47 +63,49 @@ The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device genera
 
 ![Drawn comparator](doc/img/ibaref_comparator.png)
 
-The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `make layout` also writes `build/layout/ibaref_comparator.gds`. It is 128.3 um by 140.9 um (18,077 um2). An n-tap ring in its own nwell on VDDD runs round the cell's p-tap ring as a guard, so that carriers from the comparator are collected before they reach the VDDA core. The matched devices are placed as follows:
+The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `make layout` also writes `build/layout/ibaref_comparator.gds`. It is 127.7 um by 198.1 um (25,308 um2). An n-tap ring in its own nwell on VDDD runs round the cell's p-tap ring as a guard, so that carriers from the comparator are collected before they reach the VDDA core. The matched devices are placed as follows:
 
 - The input pair is a common-centroid quad of four-finger units, ABBA over BAAB, with 16 fingers of 10.94 um a side and a dummy finger on VDDD at both ends of each row.
 - The load stacks (MLA, MLB, MXA, MXB) are placed one segment a slot in the same pattern, with segments 1 and 2 of each stack on one row and 3 and 4 on the next, and short dummies on VSS at the row ends.
 - M1 and M2 are interdigitated ABBA between M3 and M4, and the reset devices and M5, M6 are mirrored about the StrongARM's centre. The MOS capacitors on OA and OB share one row.
 
-The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) have their own entries in the size table and sit at the right end of their rows, where there is room for more. Tracks and trunks are laid out in groups (input side, preamplifier outputs, StrongARM nodes, logic) with a VSS shield between groups, because the first drawing without them had a systematic offset of 1.1 mV (design note on the comparator layout's coupling).
+The handover of the pair's gate sits outside the matched rows. MSI and MSK have a row of their own above the nwell, so INP runs only from the cell's top edge to the channel above them and no logic track crosses it. The ramp stack (MDC1 to MDC16) takes four PMOS rows between the bias row and the StrongARM, its capacitors (MDN1 to MDN8) two NMOS rows between the StrongARM and the loads, and the handover's logic follows the latch logic in the StrongARM's rows (design note on the comparator layout of the handover).
 
-`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone and ends SIGNOFF PASS. Its schematic carries no estimated wire loads any more, because the drawn wires replace them, and every row of `signoff/ibaref.toml` simulates its extracted netlist (capacitance only) as it does the core's.
+The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) and every kind of the handover's devices have their own entries in the size table. Tracks and trunks are laid out in groups (input side, preamplifier outputs, StrongARM nodes, logic) with a VSS shield between groups, because the first drawing without them had a systematic offset of 1.1 mV (design note on the comparator layout's coupling).
+
+`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone. Its schematic carries no estimated wire loads any more, because the drawn wires replace them, and every row of `signoff/ibaref.toml` simulates its extracted netlist (capacitance only) as it does the core's. With the handover drawn it ends SIGNOFF FAIL on the offset row alone: in 3 of its 30 samples some trials of the offset search start from a second operating point with DLY near VSS and PARK half-way, where GP is not on INP. The comparator's schematic meets the same state in the same deck (design note on the comparator layout of the handover).
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
-| LVS | 64 devices and 7 ports match |
-| Wiring in the extracted netlist | 1.75 pF |
-| Offset, sigma of 30 samples, tt, extracted (limit 0.5 mV) | 0.388 mV, mean 0.077 mV (0.298 mV on the schematic) |
-| Offset, sigma of 300 samples, tt, extracted | 0.391 mV, mean 0.013 mV (0.362 mV on the schematic) |
-| Offset without mismatch, tt, ss_cold, ff_hot, extracted | -0.005, -0.025, 0.045 mV |
-| Kick on INP at the strobe, tt, ss_cold, ff_hot, extracted | 0.17, 0.12, 0.22 mV (0.036, 0.010, 0.072 mV on the schematic) |
+| LVS | 109 devices and 7 ports match |
+| Wiring in the extracted netlist | 2.53 pF |
+| Offset, sigma of 30 samples, tt, extracted (limit 0.5 mV) | 1.72 mV; 0.363 mV, mean -0.09 mV, over the 27 samples whose trials all start from the working state |
+| Offset without mismatch, tt, ss_cold, extracted | -0.055, -0.075 mV |
+| Kick on INP at the strobe, tt, ss_cold, extracted | 0.14, 0.08 mV |
+| Coupling to INP from GSI, PARK, EN, ENB, HND, HNDB, BEN, BENB and DLY, extracted (budget 0.1 fF) | 0.033 fF, all of it from GSI |
 
-The DRC, LVS, wiring and 30-sample figures come from `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9 (extracted comparator, capacitance only), whose layout is that of the commits after it, and the 300-sample figure from `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner tt --samples 300 -j 2` on the same commit, outside CI. The 30 samples draw their mismatch in the order of the extracted devices, which differs from the schematic's, so the two sigmas come from different draws. The figures without mismatch come from `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner tt --samples 0` and, at ss_cold and ff_hot, from the same deck run directly in ngspice on that extracted netlist, outside CI (design note on signoff sim of the comparator alone).
+The figures come from `signoff run signoff/ibaref_comparator.toml -j 3` and `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner CORNER --samples 0` on the layout of commit f0195b0 (extracted comparator, capacitance only), outside CI. The 30 samples draw their mismatch in the order of the extracted devices, which differs from the schematic's, so the two sigmas come from different draws. At ff_hot without mismatch most trials of the search start from the second operating point, on the schematic too, so no figure stands there.
 
 ### Macro
 
 ![Macro](doc/img/ibaref_top.png)
 
-The macro (ibaref_top) is assembled by `layout/ibaref_top.tcl`, which reads the GDS of the core and the comparator that the build draws and finds their ports and rings by label and by the layers under them, so a redrawn block is placed as it now is. It is 301.74 um by 176.33 um (53,204 um2), with the core on the left, the comparator on the right and their tops aligned. The nine sky130_fd_sc_hd__buf_1 drivers sit in one row above the comparator with a sky130_fd_sc_hd__tapvpwrvgnd_1 between every two, on VDDD and VSS.
+The macro (ibaref_top) is assembled by `layout/ibaref_top.tcl`, which reads the GDS of the core and the comparator that the build draws and finds their ports and rings by label and by the layers under them, so a redrawn block is placed as it now is. It is 301.14 um by 229.16 um (69,008 um2), with the core on the left, the comparator on the right and their tops aligned; the comparator with its handover is the taller block and sets the height. The nine sky130_fd_sc_hd__buf_1 drivers sit in one row above the comparator with a sky130_fd_sc_hd__tapvpwrvgnd_1 between every two, on VDDD and VSS.
 
 We keep m1 to m3 for the blocks. The top level runs every signal on m4 columns, joined where needed by m3 tracks in the channel between the blocks and the buffer row, and drops them by via3 onto the core's m3 trunks and the comparator's m3 port stubs. VDDA and VDDD each have their own m5 ring round their block, 2 um apart, and a VSS ring on m5 encloses both. Straps on m4 join the rings to the core's n-tap and p-tap rings, to the comparator's supply ports and to the rails of the buffer row. Every pin is an m4 stub at the top edge, labelled as a port. `make layout` also writes the macro's LEF (`build/layout/ibaref_top.lef`, not committed).
 
-`signoff run signoff/ibaref_top.toml` judges the macro on its own and ends SIGNOFF PASS. LVS compares the layout with the top schematic less its estimated wire loads (Cw*), which `make layout` strips into `build/layout/ibaref_top.lvs.spice`, because the drawn wires replace them. The figures below are from that run on commit 6463aab, on the extracted macro (capacitance only, comparator and drivers included).
+`signoff run signoff/ibaref_top.toml` judges the macro on its own and ends SIGNOFF PASS. LVS compares the layout with the top schematic less its estimated wire loads (Cw*), which `make layout` strips into `build/layout/ibaref_top.lvs.spice`, because the drawn wires replace them. The figures below are from that run (`-j 3`) on the layout of commit f0195b0, on the extracted macro (capacitance only, comparator and drivers included).
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
-| LVS | match, 154 devices and 84 nets after merging, 14 pins |
+| LVS | match, 192 devices and 109 nets after merging, 14 pins |
 | LEF | 3 of 3 items pass |
 | VREF error after the FSM's trim search, tt (trim_loop_typical) | 0.13% at code 32 (223.90 mV), limit 2% |
-| Wiring capacitance of the extracted macro | 4.51 pF |
+| Wiring capacitance of the extracted macro | 5.30 pF |
 
-In that run the largest VREF excursion at a strobe is 0.42 mV, against at most 0.08 mV in the specification's runs with the comparator's schematic. Most of the coupling left between VREF and the nets that move at the strobe is inside the drawn comparator (17 fF to TAIL and 15 fF to OA). The top level's own share was cut by giving VREF the lowest channel track, away from the strobe and the trim bus (design note on the coupling of VREF in the top level). `signoff/ibaref.toml` still lists the leaf blocks alone, so its rows keep simulating the extracted core with the comparator's schematic.
+In that run the largest VREF excursion at a strobe is 0.44 mV (0.42 mV before the handover), against at most 0.08 mV in the specification's runs with the comparator's schematic. The pair's gate wiring (17 fF to TAIL and 15 fF to OA) is on GP now, which reaches VREF through MSI. Of the handover's and the enable's nets, VREF couples to GSI (0.03 fF) inside the comparator and to cmp_en_int (0.08 fF) where the top level's CMP_EN column crosses VREF's track. The top level's own share was cut by giving VREF the lowest channel track, away from the strobe and the trim bus (design note on the coupling of VREF in the top level). `signoff/ibaref.toml` still lists the leaf blocks alone, so its rows keep simulating the extracted core with the comparator's schematic.
 
 ## Getting started
 

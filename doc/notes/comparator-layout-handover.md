@@ -23,8 +23,8 @@ The first drawing passed DRC and LVS, but without mismatch the extracted compara
 - The ramp rows are flipped the other way, so the last one faces the StrongARM's channel with its columns (DLY and a stack joint), and a VSS track runs the row's length on the middle side of those columns.
 - Inside each group the nets keep the order they had before the handover: GP takes INP's place, INP's own short trunk follows GP, and the new logic nets come after the logic that was there. The preamplifier and the StrongARM keep the neighbours they were balanced with.
 
-Without mismatch the extracted comparator now gives -0.055, -0.075 and 0.005 mV at tt, ss_cold and ff_hot, and the kick on INP at tt is 0.14 mV. The couplings to INP in the extracted netlist are 0.033 fF to GSI and nothing to PARK, EN, ENB, HND, HNDB, BEN, BENB or DLY, against a budget of 0.1 fF in all. GP carries 0.35 fF in all to those nets (BENB 0.14, PARK 0.12, GSI 0.08, BEN 0.01 fF).
+Without mismatch the extracted comparator now gives -0.055 mV at tt and -0.075 mV at ss_cold, and the kick on INP is 0.14 and 0.08 mV. At ff_hot no figure stands, because most trials start from a second operating point (below). The couplings to INP in the extracted netlist are 0.033 fF to GSI and nothing to PARK, EN, ENB, HND, HNDB, BEN, BENB or DLY, against a budget of 0.1 fF in all. GP carries 0.35 fF in all to those nets (BENB 0.14, PARK 0.12, GSI 0.08, BEN 0.01 fF).
 
 ## Open: a second operating point
 
-The offset bench starts every trial from the operating point with EN high. In 3 of the 30 samples that signoff runs (16, 23 and 30), some trials start from a second solution of that operating point: DLY at 0.007 V, PARK at 0.65 V, HND at 0.73 V, HNDB at 0.45 V and GSI at 0 V, so GP is not on INP. It is the half-way state that MKF was added against, and it lasts through the 30 us transient of a trial. Those samples give -2.6, -7.8 and -5.1 mV, and the 30-sample sigma is 1.72 mV; over the other 27 samples it is 0.363 mV (mean -0.09 mV). Signoff runs ngspice in its hsa compatibility mode; run without it, sample 23 starts from the working state and gives -0.77 mV. The comparator's schematic does the same: with the same deck and mode, sample 26 of the schematic starts trials 3, 9 and 11 from that state and gives -2.6 mV. So the cause is in the circuit and the bench, not in the drawing. The layout only changes which samples meet it, since the samples draw their mismatch in the order of the extracted devices.
+The offset bench starts every trial from the operating point with EN high. In 3 of the 30 samples that signoff runs (16, 23 and 30), some trials start from a second solution of that operating point: DLY at 0.007 V, PARK at 0.65 V, HND at 0.73 V, HNDB at 0.45 V and GSI at 0 V, so GP is not on INP. It is the half-way state that MKF was added against, and it lasts through the 30 us transient of a trial. Those samples give -2.6, -7.8 and -5.1 mV, and the 30-sample sigma is 1.72 mV; over the other 27 samples it is 0.363 mV (mean -0.09 mV). Signoff runs ngspice in its hsa compatibility mode; run without it, sample 23 starts from the working state and gives -0.77 mV. The comparator's schematic does the same: with the same deck and mode, sample 26 of the schematic starts trials 3, 9 and 11 from that state and gives -2.6 mV. At ff_hot without mismatch, 7 of the 11 trials start from that state, on the extracted comparator and on the schematic alike (the schematic then gives -2.8 mV). So the cause is in the circuit and the bench, not in the drawing. The layout only changes which samples meet it, since the samples draw their mismatch in the order of the extracted devices.
