@@ -26,7 +26,7 @@ set size(parkswitch) {nfet_01v8 0.42 0.15}   ;# MSK
 set size(ramp)       {pfet_01v8 0.5 20}      ;# MDC1..16, four fingers a row
 set size(rampcap)    {nfet_01v8 10 15}       ;# MDN1..8, four fingers a row
 set size(rampreset)  {nfet_01v8 0.42 0.5}    ;# MDR
-set size(parkn)      {nfet_01v8 2 0.5}       ;# MKN
+set size(parkn)      {nfet_01v8 2 0.5}       ;# MKN and MKG, sharing VSS in one diffusion
 set size(parkp)      {pfet_01v8 0.42 8}      ;# MKP
 set size(parkhold)   {nfet_01v8 0.42 0.5}    ;# MKF
 set size(norp)       {pfet_01v8 0.42 1}      ;# MHP1, MHP2 in one diffusion
@@ -306,8 +306,8 @@ set spec(N0) {
     {nbswitch 1 {NB VSS} BENB 1.0}
     {tailswitch 1 {TAIL VSS} BENB 1.0}
     {rampreset 1 {DLY VSS} ENB 1.0}
-    {parkn 1 {VSS PARK} DLY 0.6}
-    {parkhold 1 {PARK VSS} HND 0.6}
+    {parkn 2 {PARK VSS mkf_1} {DLY DLY} 0.6}
+    {parkhold 1 {mkf_1 PARK} HND 0.6}
     {norn 1 {VSS HND} PARK 0.6}
     {handn 1 {HND VSS} ENB 0.6}
     {handn 1 {VSS HNDB} HND 0.6}
