@@ -316,7 +316,9 @@ extracted core and comparator.
        0.9 mV (hand).
      - medium
      - At most 0.1 fF in all, checked on the extracted comparator.
-     - V4_COVER
+     - The extracted comparator couples 0.033 fF to INP, all of it from GSI, and the macro adds 0.080 fF
+       from cmp_en_int where the CMP_EN column crosses VREF's track (design note on the comparator
+       layout of the handover). cmp_enable_step in CI runs on both extracted blocks.
    * - V5
      - Nothing checks GP against VREF at the strobes, and a ramp 1.9 times slower misses the handover
        budget.
@@ -363,7 +365,10 @@ extracted core and comparator.
        comparator_decision gain.
      - low
      - Budget both.
-     - V11_COVER
+     - The comparator grew from 18,077 to 25,372 um2 and the macro from 53,204 to 69,158 um2, within
+       the 70,000 um2 of the plan's third step, because the ramp stack and its capacitors take rows
+       and channels of their own. trim_loop runs 20 ms instead of 16 ms, and comparator_decision
+       about 12 s instead of 6 s a corner. The CI wall time is in the README.
 
 The handover logic as built (HND, HNDB and the feedback MKF, which the plan left open) was given with the
 specification and the plan's section "As built" to a second reviewer who had no part in it. It worked its

@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script and passes DRC and LVS in its own sign-off, and the rows simulate its extracted netlist too; with the handover of its pair's gate drawn, its offset row there fails on samples whose offset search starts from a second operating point of the handover's logic. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script, passes DRC, LVS and its offset row in its own sign-off, and the rows simulate its extracted netlist too. Its input pair is parked on VTARGET while it is off and handed to VREF on a slow ramp after it is enabled, so switching it on and off moves VREF by well under 1 mV. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ The handover of the pair's gate sits outside the matched rows. MSI and MSK have 
 
 The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) and every kind of the handover's devices have their own entries in the size table. Tracks and trunks are laid out in groups (input side, preamplifier outputs, StrongARM nodes, logic) with a VSS shield between groups, because the first drawing without them had a systematic offset of 1.1 mV (design note on the comparator layout's coupling).
 
-`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone. Its schematic carries no estimated wire loads any more, because the drawn wires replace them, and every row of `signoff/ibaref.toml` simulates its extracted netlist (capacitance only) as it does the core's. With the handover drawn it ends SIGNOFF FAIL on the offset row alone: in 3 of its 30 samples some trials of the offset search start from a second operating point with DLY near VSS and PARK half-way, where GP is not on INP. The comparator's schematic meets the same state in the same deck (design note on the comparator layout of the handover).
+`signoff run signoff/ibaref_comparator.toml` judges the drawn comparator alone and ends SIGNOFF PASS. Its schematic carries no estimated wire loads any more, because the drawn wires replace them, and every row of `signoff/ibaref.toml` simulates its extracted netlist (capacitance only) as it does the core's.
 
 | Check | Result |
 |---|---|

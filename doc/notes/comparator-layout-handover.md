@@ -25,6 +25,8 @@ The first drawing passed DRC and LVS, but without mismatch the extracted compara
 
 Without mismatch the extracted comparator now gives -0.055 mV at tt and -0.075 mV at ss_cold, and the kick on INP is 0.14 and 0.08 mV. At ff_hot no figure stands, because most trials start from a second operating point (below). The couplings to INP in the extracted netlist are 0.033 fF to GSI and nothing to PARK, EN, ENB, HND, HNDB, BEN, BENB or DLY, against a budget of 0.1 fF in all. GP carries 0.35 fF in all to those nets (BENB 0.14, PARK 0.12, GSI 0.08, BEN 0.01 fF).
 
-## Open: a second operating point
+## A second operating point in the offset bench
 
-The offset bench starts every trial from the operating point with EN high. In 3 of the 30 samples that signoff runs (16, 23 and 30), some trials start from a second solution of that operating point: DLY at 0.007 V, PARK at 0.65 V, HND at 0.73 V, HNDB at 0.45 V and GSI at 0 V, so GP is not on INP. It is the half-way state that MKF was added against, and it lasts through the 30 us transient of a trial. Those samples give -2.6, -7.8 and -5.1 mV, and the 30-sample sigma is 1.72 mV; over the other 27 samples it is 0.363 mV (mean -0.09 mV). Signoff runs ngspice in its hsa compatibility mode; run without it, sample 23 starts from the working state and gives -0.77 mV. The comparator's schematic does the same: with the same deck and mode, sample 26 of the schematic starts trials 3, 9 and 11 from that state and gives -2.6 mV. At ff_hot without mismatch, 7 of the 11 trials start from that state, on the extracted comparator and on the schematic alike (the schematic then gives -2.8 mV). So the cause is in the circuit and the bench, not in the drawing. The layout only changes which samples meet it, since the samples draw their mismatch in the order of the extracted devices.
+The offset bench starts every trial from the operating point with EN high. In 3 of the 30 samples that signoff ran on the first drawing (16, 23 and 30), some trials started from a second solution of that operating point: DLY at 0.007 V, PARK at 0.65 V, HND at 0.73 V, HNDB at 0.45 V and GSI at 0 V, so GP was not on INP. Those samples gave -2.6, -7.8 and -5.1 mV, and the 30-sample sigma was 1.72 mV (0.363 mV over the other 27). The comparator's schematic met the same state in the same deck, so the cause was in the circuit and the bench, not in the drawing.
+
+Two changes remove it. The bench holds DLY at VDDD for each trial's operating point, which is where a long enable leaves the comparator, and fails a trial whose GP is more than 0.1 mV off INP before the strobe (design note on the comparator's quiet enable). MKG, gated by DLY, now sits in series with MKF, so with DLY near VSS the feedback cannot hold PARK half-way. With both, `signoff run signoff/ibaref_comparator.toml` on commit 5bcba81 gives an offset sigma of 0.341 mV over the 30 extracted samples and ends SIGNOFF PASS.
