@@ -28,6 +28,9 @@ Xout out 0 0 vddd vddd cmp_out sky130_fd_sc_hd__buf_1
 set num_threads=1
 save vsupply#branch vprobe#branch
 * Idle currents come from a transient, because a failed operating point silently becomes one.
+* ngspice puts gmin across every junction, 1.8 pA at 1.8 V, and the extracted comparator has about
+* a hundred junctions reverse biased from VDDD, so the default gmin alone reads as 0.15 to 0.2 nA.
+option gmin=1e-15
 tran 10u 3m
 meas tran supply_avg avg i(vsupply) from=2m to=3m
 meas tran probe_avg avg i(vprobe) from=2m to=3m
