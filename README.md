@@ -20,36 +20,59 @@ The whole circuit runs as transistors at every corner and on mismatch samples, w
 
 ## Results
 
-Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit aac8351, where ibaref_core and ibaref_comparator are their extracted layouts (capacitance only). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
+Figures are from the whole `signoff run signoff/ibaref.toml` inside `.ci/run` on a clean clone of commit fba61e0, where ibaref_core and ibaref_comparator are their extracted layouts (capacitance only). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.8 V, 70 C), with the digital supply at 1.8, 1.6 and 1.95 V. Each figure is the worst case over the run.
 
-| Row | Limit | Extracted core |
+| Row | Limit | Extracted core and comparator |
 |---|---|---|
 | VREF error after the FSM's trim search, typical corner (trim_loop_typical) | at most 2% | 0.13% |
-| VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.30% (ff_hot) |
-| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.41% |
-| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **225.4 ppm/C, missed** (3 of 30 runs above; 155.4 to 225.4) |
+| VREF error after trim, every corner (vref_trimmed) | at most 2% | 0.14% (ss_cold) |
+| VREF error after trim, 10 mismatch samples (vref_trimmed_mismatch) | at most 2% | 0.40% |
+| Box TC after trim, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples (tc_trimmed) | at most 200 ppm/C | **217.5 ppm/C, missed** (5 of 30 runs above; 162.9 to 217.5) |
 | Box TC after trim, stretch goal | at most 80 ppm/C | missed (printed only) |
 | Line sensitivity, 1.4 to 1.8 V, 27 C | at most 4 %/V | 0.99 %/V (ss_cold) |
 | Core supply current, comparator off, tt | at most 100 nA | 45.7 nA |
-| Settling after a 10 us supply ramp | at most 2 ms | 1.53 ms (ss_cold), 0.20 ms (tt), 0.043 ms (ff_hot) |
+| Settling after a 10 us supply ramp | at most 2 ms | 1.52 ms (ss_cold), 0.043 ms (ff_hot) |
 | Start-up on a 10 ms ramp, time after the ramp | at most 2 ms | 0 ms at every corner |
 | Smallest trim step | positive | 0.133% (ss_cold) |
 | Largest trim step | at most 1.0% | 0.770% (ff_hot) |
-| Comparator offset, sigma of 30 samples (extracted comparator) | at most 0.5 mV | 0.388 mV |
-| Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.23 mV (ff_hot), 0.23 mV (tt), 0.13 mV (ss_cold) |
+| Comparator offset, sigma of 30 samples (extracted comparator) | at most 0.5 mV | 0.341 mV |
+| Model agreement, all 64 codes at the corner's temperature and supply (model_agreement) | at most 1 mV | 0.23 mV (ff_hot), 0.13 mV (ss_cold) |
 | FSM testbench around the model: failures, cases (fsm_bench) | 0 failures, at least 64 cases | 0 failures in 101 cases |
 | FSM reset test in Icarus: unknown outputs, bits checked (fsm_reset) | 0 unknown, at least 1 checked | 0 unknown of 242 |
 | OpenROAD flow on sky130_fd_sc_hd: route violations | 0 | 0 |
-| Setup and hold slack, slow Liberty corner, 5% derate | at least 0 ns | 27.92 ns, 0.77 ns |
-| Setup and hold slack, fast Liberty corner, 5% derate | at least 0 ns | 29.42 ns, 0.24 ns |
+| Setup and hold slack, slow Liberty corner, 5% derate | at least 0 ns | 28.39 ns, 0.28 ns |
+| Setup and hold slack, fast Liberty corner, 5% derate | at least 0 ns | 29.65 ns, 0.12 ns |
 
-The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The start-up's new devices change the kit's mismatch draws, and the drawn comparator moves the search's decisions, so the 30 CI runs differ from earlier ones (205.8 ppm/C worst on commit 7b497e5, 213.2 ppm/C with the comparator's schematic on commit adb8b36). The row binds at tt only. Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C and stands in `signoff/pending` with the analysis, and ff_hot is met at 193.2 ppm/C, where the drawn comparator's search ends at code 20 instead of 19.
+The comparator's own rows of the project are met at every corner in the same run:
+
+| Row | Limit | Extracted core and comparator |
+|---|---|---|
+| VREF step at either edge of CMP_EN during the search (cmp_enable_step) | at most 1 mV | 0.38 mV (ss_cold, rise), 0.30 mV (ff_hot, fall) |
+| VREF from 0.5 ms after DONE, against its settled value (vref_after_done) | at most 0.05% | 0.0012% (ss_cold) |
+| VREF step while VDDD ramps in 100 ns or 1 ms with EN already high (cmp_powerup_step) | at most 1 mV | 0.70 mV (ff_hot) |
+| VDDD current with EN low (cmp_off_vddd_current) | at most 0.15 nA | 0.042 nA (ff_hot) |
+| Current out of VREF with EN low (cmp_off_vref_current) | at most 10 pA | 0.07 pA (ff_hot) |
+| Input capacitance on VREF with EN low, tt (cmp_off_input_cap) | at most 0.1 pF | 0.0022 pF |
+| Wrong decisions at the widest and smallest inputs of the search (comparator_decision_errors) | none | none |
+
+The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The comparator's decisions move with its circuit and layout, so the 30 CI runs differ from earlier ones (225.4 ppm/C worst, 3 of 30 above, on commit aac8351, before the comparator's quiet enable). The row binds at tt only. Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.4 ppm/C and stands in `signoff/pending` with the analysis, and ff_hot is met at 193.1 ppm/C.
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
-The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.14 mV (ff_hot) with the drawn comparator, and 0.42 mV on the extracted macro. The VREF step when CMP_EN rises or falls is 35 to 66 mV, and its row (cmp_enable_step, 1 mV) stands open in `signoff/pending` until the planned rework of the comparator's enable is built. The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
+The project's own rows are met at every corner on the extracted core: DONE high and FAIL low after the search, both start-up runs ending within 0.04% of the bench-started reference and at 94.6% to 104.1% of the nominal, VREF with VDDD unpowered within 0.12% of its code-32 value, and no wrong comparator decision at the widest input of the search (31.6 mV) or at half the smallest step (0.148 mV). The start-up margin rows run the settle bench on 10 mismatch samples at ss_cold and ff_hot, and every sample ends within 0.0003% of its forced-start reference and at 93.9% to 104.7% of the nominal. The brownout rows dip VDDA to 1.2 V down to 0 V at every corner and on 10 samples at ss_cold and ff_hot, and VREF is back within 1% after at most 1.54 ms (1.65 ms on the samples, ss_cold), with no dip left unreturned. The model's ready never stands while the core's VREF is outside 1% of its settled value (model_ready_not_early, 0 ms at every corner), and its start-up delay is 1.89 ms at tt, 2.33 ms at ss_cold and 1.31 ms at ff_hot, set by fresh starts on ramps of a few milliseconds, on which VREF overshoots longest (design note on the ringing after slow ramps). The model's level is a quartic in temperature, fitted to a 10 C sweep of the core at code 32, and at the 5 C points in between it stays within 0.038 mV of the core at every corner (model_temp_error; design note on the model's level over temperature). The FSM flow times the design at 100 ns instead of the 1 ms of its 1 kHz clock, because OpenSTA's single-precision times lose resolution at 1 ms; a shorter period only takes margin away. The largest VREF excursion at a strobe during the search is 0.13 mV (ff_hot) with the drawn comparator, and 0.44 mV on the extracted macro. The comparator parks its input pair on VTARGET while it is off and hands it to VREF on a slow ramp after CMP_EN rises, so the steps at its edges are 0.02 to 0.04 mV at the rise and 0.15 to 0.30 mV at the fall, at 1.5 V and 27 C, with 0.38 mV at the rise at ss_cold's own conditions, where the untrimmed gap to VTARGET is largest (design note on the comparator's quiet enable). The crossings (ss at 0 C with VDDA 1.8 V, ff at 70 C with VDDA 1.4 V, both with VDDD 1.6 V) were run once outside CI, the core's runs on its extracted netlist, and every block works there (design note on the crossings).
 
-Supply rejection and noise are stretch rows of the project that gate nothing. The psrr bench puts a 10 mV ripple on VDDA after the core has settled and gives 53.7 dB at 100 Hz at tt (44.6 dB at ss_cold, 49.5 dB at ff_hot), short of the 60 dB goal, and the noise bench gives 3.76 uV rms from 0.1 to 10 Hz at tt from `.noise` at the working operating point (datasheet, `signoff sim` of psrr and noise at each corner on commit 432c176, extracted core).
+Supply rejection and noise are stretch rows of the project that gate nothing, with these goals and figures from the same CI run (extracted core, comparator off):
+
+| Stretch row | Goal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Rejection of a 10 mV VDDA ripple, 100 Hz | at least 60 dB | 53.7 | 44.6 | 49.5 |
+| Rejection, 1 kHz | at least 50 dB | 48.5 | 36.6 | 49.3 |
+| Rejection, 10 kHz | at least 45 dB | 38.8 | 37.0 | 44.0 |
+| Output noise, 0.1 to 10 Hz | at most 5 uV rms | 3.76 | 6.63 | 4.61 |
+| Output noise, 10 Hz to 100 kHz | at most 30 uV rms | 36.9 | 43.1 | 36.1 |
+| Output noise density, 1 kHz | at most 250 nV/rtHz | 310 | 530 | 222 |
+
+Every rejection goal and the wideband noise goal are missed at every corner. The 0.1 to 10 Hz noise goal is missed at ss_cold, and the 1 kHz density goal is met at ff_hot only. The noise is the output noise of `.noise` at the working operating point, a small-signal figure (datasheet, section on supply rejection and noise).
 
 The declared nominal VREF is 224.19 mV: VREF at code 32, tt, 1.5 V, 27 C with the 2 pF next stage, from the supply_current bench on the schematic of the first cut. Every bench trims against it. It is below the 250 mV that the plan expected, because this kit's slope factors (about 1.55 for nfet_01v8 and 2.2 for nfet_g5v0d10v5 at the core's currents) differ from the plan's 1.4 and 1.15, which moves the zero-TC point of the output (design note on the VREF level).
 
@@ -63,7 +86,7 @@ The core is drawn by `layout/ibaref_core.tcl` with the kit's Magic device genera
 
 ![Drawn comparator](doc/img/ibaref_comparator.png)
 
-The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `make layout` also writes `build/layout/ibaref_comparator.gds`. It is 127.7 um by 198.1 um (25,308 um2). An n-tap ring in its own nwell on VDDD runs round the cell's p-tap ring as a guard, so that carriers from the comparator are collected before they reach the VDDA core. The matched devices are placed as follows:
+The comparator is drawn by `layout/ibaref_comparator.tcl` in the same way, and `make layout` also writes `build/layout/ibaref_comparator.gds`. It covers 25,372 um2, about 128 um by 198 um. An n-tap ring in its own nwell on VDDD runs round the cell's p-tap ring as a guard, so that carriers from the comparator are collected before they reach the VDDA core. The matched devices are placed as follows:
 
 - The input pair is a common-centroid quad of four-finger units, ABBA over BAAB, with 16 fingers of 10.94 um a side and a dummy finger on VDDD at both ends of each row.
 - The load stacks (MLA, MLB, MXA, MXB) are placed one segment a slot in the same pattern, with segments 1 and 2 of each stack on one row and 3 and 4 on the next, and short dummies on VSS at the row ends.
@@ -78,34 +101,34 @@ The enable devices (MBR1, MBR2, MBPS, MBNS and MTS) and every kind of the handov
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
-| LVS | 109 devices and 7 ports match |
+| LVS | 110 devices and 7 ports match |
 | Wiring in the extracted netlist | 2.53 pF |
-| Offset, sigma of 30 samples, tt, extracted (limit 0.5 mV) | 1.72 mV; 0.363 mV, mean -0.09 mV, over the 27 samples whose trials all start from the working state |
-| Offset without mismatch, tt, ss_cold, extracted | -0.055, -0.075 mV |
-| Kick on INP at the strobe, tt, ss_cold, extracted | 0.14, 0.08 mV |
+| Offset, sigma of 30 samples, tt, extracted (limit 0.5 mV) | 0.341 mV (0.309 mV on the schematic) |
+| Offset without mismatch, tt, extracted | -0.045 mV |
+| Kick on INP at the strobe, tt, extracted | 0.14 mV |
 | Coupling to INP from GSI, PARK, EN, ENB, HND, HNDB, BEN, BENB and DLY, extracted (budget 0.1 fF) | 0.033 fF, all of it from GSI |
 
-The figures come from `signoff run signoff/ibaref_comparator.toml -j 3` and `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner CORNER --samples 0` on the layout of commit f0195b0 (extracted comparator, capacitance only), outside CI. The 30 samples draw their mismatch in the order of the extracted devices, which differs from the schematic's, so the two sigmas come from different draws. At ff_hot without mismatch most trials of the search start from the second operating point, on the schematic too, so no figure stands there.
+The DRC, LVS, wiring and 30-sample figures come from `signoff run signoff/ibaref_comparator.toml` inside the CI run on commit fba61e0 (extracted comparator, capacitance only), the schematic sigma from `signoff sim signoff/ibaref.toml comparator_offset --corner tt --schematic --samples 30` on commit 36f5194, and the figures without mismatch from `signoff sim signoff/ibaref_comparator.toml comparator_offset --corner tt --samples 0` on commit fba61e0. The 30 samples draw their mismatch in the order of the extracted devices, which differs from the schematic's, so the two sigmas come from different draws. The coupling figure is from the extraction of the layout of commit f0195b0, whose handover wiring is unchanged since (design note on the comparator layout of the handover).
 
 ### Macro
 
 ![Macro](doc/img/ibaref_top.png)
 
-The macro (ibaref_top) is assembled by `layout/ibaref_top.tcl`, which reads the GDS of the core and the comparator that the build draws and finds their ports and rings by label and by the layers under them, so a redrawn block is placed as it now is. It is 301.14 um by 229.16 um (69,008 um2), with the core on the left, the comparator on the right and their tops aligned; the comparator with its handover is the taller block and sets the height. The nine sky130_fd_sc_hd__buf_1 drivers sit in one row above the comparator with a sky130_fd_sc_hd__tapvpwrvgnd_1 between every two, on VDDD and VSS.
+The macro (ibaref_top) is assembled by `layout/ibaref_top.tcl`, which reads the GDS of the core and the comparator that the build draws and finds their ports and rings by label and by the layers under them, so a redrawn block is placed as it now is. It covers 69,158 um2, about 301 um by 229 um, with the core on the left, the comparator on the right and their tops aligned; the comparator with its handover is the taller block and sets the height. The nine sky130_fd_sc_hd__buf_1 drivers sit in one row above the comparator with a sky130_fd_sc_hd__tapvpwrvgnd_1 between every two, on VDDD and VSS.
 
 We keep m1 to m3 for the blocks. The top level runs every signal on m4 columns, joined where needed by m3 tracks in the channel between the blocks and the buffer row, and drops them by via3 onto the core's m3 trunks and the comparator's m3 port stubs. VDDA and VDDD each have their own m5 ring round their block, 2 um apart, and a VSS ring on m5 encloses both. Straps on m4 join the rings to the core's n-tap and p-tap rings, to the comparator's supply ports and to the rails of the buffer row. Every pin is an m4 stub at the top edge, labelled as a port. `make layout` also writes the macro's LEF (`build/layout/ibaref_top.lef`, not committed).
 
-`signoff run signoff/ibaref_top.toml` judges the macro on its own and ends SIGNOFF PASS. LVS compares the layout with the top schematic less its estimated wire loads (Cw*), which `make layout` strips into `build/layout/ibaref_top.lvs.spice`, because the drawn wires replace them. The figures below are from that run (`-j 3`) on the layout of commit f0195b0, on the extracted macro (capacitance only, comparator and drivers included).
+`signoff run signoff/ibaref_top.toml` judges the macro on its own and ends SIGNOFF PASS. LVS compares the layout with the top schematic less its estimated wire loads (Cw*), which `make layout` strips into `build/layout/ibaref_top.lvs.spice`, because the drawn wires replace them. The figures below are from that configuration inside the CI run on commit fba61e0, on the extracted macro (capacitance only, comparator and drivers included).
 
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
-| LVS | match, 192 devices and 109 nets after merging, 14 pins |
+| LVS | 377 devices and 14 ports match |
 | LEF | 3 of 3 items pass |
 | VREF error after the FSM's trim search, tt (trim_loop_typical) | 0.13% at code 32 (223.90 mV), limit 2% |
 | Wiring capacitance of the extracted macro | 5.30 pF |
 
-In that run the largest VREF excursion at a strobe is 0.44 mV (0.42 mV before the handover), against at most 0.08 mV in the specification's runs with the comparator's schematic. The pair's gate wiring (17 fF to TAIL and 15 fF to OA) is on GP now, which reaches VREF through MSI. Of the handover's and the enable's nets, VREF couples to GSI (0.03 fF) inside the comparator and to cmp_en_int (0.08 fF) where the top level's CMP_EN column crosses VREF's track. The top level's own share was cut by giving VREF the lowest channel track, away from the strobe and the trim bus (design note on the coupling of VREF in the top level). `signoff/ibaref.toml` still lists the leaf blocks alone, so its rows keep simulating the extracted core with the comparator's schematic.
+In that run the largest VREF excursion at a strobe is 0.42 mV, against at most 0.13 mV in the specification's runs, whose top level has estimated wires. The VREF step when CMP_EN falls is 0.59 mV on the extracted macro against 0.22 mV there, and the step at the rise 0.05 mV. The pair's gate wiring (17 fF to TAIL and 15 fF to OA) is on GP now, which reaches VREF through MSI. Of the handover's and the enable's nets, VREF couples to GSI (0.03 fF) inside the comparator and to cmp_en_int (0.08 fF) where the top level's CMP_EN column crosses VREF's track. The top level's own share was cut by giving VREF the lowest channel track, away from the strobe and the trim bus (design note on the coupling of VREF in the top level). `signoff/ibaref.toml` lists the leaf blocks alone, so its rows simulate the extracted core and comparator with the top level's estimated wires.
 
 ## Getting started
 
@@ -116,7 +139,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core, the comparator and the macro with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit 5321e81 with an empty HOME it took 23 minutes 55 seconds of wall time on 8 cores (24 minutes 25 seconds on commit 0f9d530 and 21 minutes 26 seconds on commit aac8351, with the same circuit and benches), of which the specification rows of `signoff/ibaref.toml` take about 19 minutes, its six planted faults under 3 minutes, and the own sign-offs of the core, the comparator and the macro about 2 minutes together. All four configurations ran: SIGNOFF OPEN on ibaref (39 of 42 rows met; the trimmed TC, the trimmed TC at ss_cold and the enable step open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 241 project tests passed.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit fba61e0 with an empty HOME it took 19 minutes 10 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 16 minutes, its six planted faults about 2 minutes, and the own sign-offs of the core, the comparator and the macro about 1 minute together. All four configurations ran: SIGNOFF OPEN on ibaref (45 of 47 rows met; the trimmed TC and the trimmed TC at ss_cold open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 249 project tests passed.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 
