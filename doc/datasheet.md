@@ -4,7 +4,7 @@ IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on doma
 
 At production test a successive-approximation controller (ibaref_trim_fsm, RTL) finds the code against a target that the tester forces, with a comparator that is powered only during trim. The code leaves the controller on pins for the chip's fuses.
 
-The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only). The trimmed-TC runs of the datasheet use the drawn comparator as well. The other datasheet runs and the rejection and noise runs were made before, with the comparator's schematic, which is off in all of them. The trim-bus buffers are the kit's cells.
+The core (start-up, generator and load) is drawn in Magic and every figure of the core below comes from its extracted netlist (capacitance only). The comparator is drawn too, and the CI runs of the whole circuit simulate its extracted netlist as well (capacitance only), with the quiet enable that parks its input pair while it is off. The trimmed-TC runs of the datasheet used the drawn comparator before that change, and the other datasheet runs were made with the comparator's schematic, which is off in all of them. The trim-bus buffers are the kit's cells.
 
 ## Block diagram
 
@@ -83,10 +83,9 @@ Every figure names one of these runs.
 
 | Run | What was run | Netlist |
 |---|---|---|
-| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit aac8351, 2026-12-25 | Extracted core (capacitance only), comparator schematic; the model in Icarus |
-| Datasheet | `make datasheet-tc datasheet-tc-mismatch` on commit 71e7783, 2026-12-25, with the drawn comparator in the FSM's search, and the other targets of `make datasheet` (below) on the circuit of commit a2578ec, 2026-12-24, with the comparator's schematic, which is off in their runs | Extracted core and comparator (capacitance only) |
-| Rejection and noise | `signoff sim signoff/ibaref.toml psrr --corner CORNER --samples 0`, and the same for noise, one corner at a time, on commit 432c176, 2026-12-25 | Extracted core (capacitance only), comparator schematic |
-| Comparator | `signoff run signoff/ibaref_comparator.toml -j 2` on commit 81e12f9, 2026-12-25, the drawn comparator alone | Extracted comparator (capacitance only) |
+| CI | The whole sign-off (`signoff run signoff/ibaref.toml` inside `.ci/run`) on a clean clone of commit fba61e0, 2026-12-25 | Extracted core and comparator (capacitance only); the model in Icarus |
+| Datasheet | `make datasheet-tc datasheet-tc-mismatch` on commit 71e7783, 2026-12-25, with the drawn comparator before its quiet enable in the FSM's search, and the other targets of `make datasheet` (below) on the circuit of commit a2578ec, 2026-12-24, with the comparator's schematic, which is off in their runs | Extracted core and comparator (capacitance only) |
+| Comparator | `signoff run signoff/ibaref_comparator.toml` inside the CI run on commit fba61e0, the drawn comparator alone | Extracted comparator (capacitance only) |
 
 The model's figures are marked as such; every other figure comes from transistors.
 
@@ -96,33 +95,36 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run |
 |---|---|---|---|---|---|---|---|
-| VREF after trim | FSM search, 1.5 V, 27 C | 223.52 (ff) | 223.90 | 223.90 | mV | | CI |
-| VREF error after trim | FSM search, 1.5 V, 27 C | 0.13 | 0.13 | 0.30 (ff) | % | at most 2 | CI |
-| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.0001 | | 0.41 | % | at most 2 | CI |
-| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 155.4 | | **225.4** | ppm/C | at most 200 | CI |
+| VREF after trim | FSM search, 1.5 V, 27 C | 223.88 (ss) | 223.90 | 224.20 (ff) | mV | | CI |
+| VREF error after trim | FSM search, 1.5 V, 27 C | 0.004 (ff) | 0.13 | 0.14 (ss) | % | at most 2 | CI |
+| VREF error after trim, mismatch | FSM search, tt, 1.5 V, 27 C, 10 samples | 0.0001 | | 0.40 | % | at most 2 | CI |
+| Box TC after trim, mismatch | tt, 0 to 70 C, VDDA 1.4, 1.5 and 1.8 V, 10 samples | 162.9 | | **217.5** | ppm/C | at most 200 | CI |
 | Box TC after trim, each corner | 0 to 70 C at the corner's VDDA, no mismatch | 174.5 | 174.5 | 334.0 (ss) | ppm/C | tt only | Datasheet |
 | Line sensitivity | 1.4 to 1.8 V, 27 C | 0.78 (ff) | 0.89 | 0.99 (ss) | %/V | at most 4 | CI |
 | Core current, comparator off | 27 C, corner's VDDA | 27.2 (ss) | 45.7 | 78.2 (ff) | nA | at most 100 at tt | CI (tt), Datasheet |
 | Core current, comparator off | 0 to 70 C, corner's VDDA | 4.71 (ss, 0 C) | 8.59 to 287 | 443 (ff, 70 C) | nA | | Datasheet |
-| Settling after a 10 us VDDA ramp | to within 1% of final | 0.043 (ff) | 0.20 | 1.53 (ss) | ms | at most 2 | CI |
-| Return after a VDDA dip | dips to 1.2 V down to 0 V for 100 us and to 0 V for 20 us, 10 us edges, into 1% | 0.042 (ff) | 0.19 | 1.54 (ss) | ms | | CI |
-| Return after a VDDA dip, mismatch | the same, 10 samples at ss_cold and ff_hot | 0.043 (ff) | | 1.65 (ss) | ms | | CI |
+| Settling after a 10 us VDDA ramp | to within 1% of final | 0.043 (ff) | 0.20 | 1.52 (ss) | ms | at most 2 | CI |
+| Return after a VDDA dip | dips to 1.2 V down to 0 V for 100 us and to 0 V for 20 us, 10 us edges, into 1% | 0.042 (ff) | 0.19 | 1.53 (ss) | ms | | CI |
+| Return after a VDDA dip, mismatch | the same, 10 samples at ss_cold and ff_hot | 0.043 (ff) | | 1.64 (ss) | ms | | CI |
 | Shallowest dip that collapses the loop | 100 us, core current under a tenth | 0.7 | 0.7 | 0.7 | V | | CI |
 | Start-up on a 10 ms VDDA ramp | time after the ramp's end | 0 | 0 | 0 | ms | at most 2 | CI |
 | Settling after VDDD rises 3 ms late | to within 1% of the code-32 value | 0.012 (ff) | 0.021 | 0.21 (ss) | ms | | CI |
 | VREF with VDDD off | against the code-32 value | 0.00004 (ff) | 0.00013 | 0.116 (ss) | % | | CI |
 | Smallest trim step | of 63, against VREF at the lower code | 0.133 (ss) | 0.150 | 0.188 (ff) | % | positive | CI |
 | Largest trim step | of 63, code 0 to 1 at every corner | 0.451 (ss) | 0.529 | 0.770 (ff) | % | at most 1.0 | CI |
-| Comparator offset | sigma of 30 samples, tt (mean 0.075 mV) | | 0.388 | | mV | at most 0.5 | CI, extracted comparator |
-| Comparator offset, drawn | sigma of 30 samples, tt (mean 0.077 mV) | | 0.388 | | mV | at most 0.5 | Comparator |
-| VREF excursion at a strobe | largest of the search, corner's own conditions | 0.067 (ss) | 0.099 | 0.137 (ff) | mV | | CI |
-| VREF step at an edge of CMP_EN | largest beyond the settled levels, rise and fall, every trim_loop run | 34.7 | 53.9 | 65.9 | mV | 1, project row, open | CI |
-| Supply rejection, 100 Hz | 10 mV on VDDA, code 32 | 44.6 (ss) | 53.7 | 53.7 | dB | stretch, at least 60 | Rejection and noise |
-| Supply rejection, 1 kHz | 10 mV on VDDA, code 32 | 36.8 (ss) | 48.5 | 49.3 (ff) | dB | | Rejection and noise |
-| Supply rejection, 10 kHz | 10 mV on VDDA, code 32 | 38.4 (ss) | 39.0 | 44.0 (ff) | dB | | Rejection and noise |
-| Output noise, 0.1 to 10 Hz | .noise, code 32 | 3.76 | 3.76 | 6.63 (ss) | uV rms | | Rejection and noise |
-| Output noise, 10 Hz to 100 kHz | .noise, code 32 | 34.9 | 34.9 | 40.1 (ss) | uV rms | | Rejection and noise |
-| Output noise density, 1 kHz | .noise, code 32 | 222 (ff) | 310 | 521 (ss) | nV/√Hz | | Rejection and noise |
+| Comparator offset | sigma of 30 samples, tt | | 0.341 | | mV | at most 0.5 | CI, Comparator |
+| VREF excursion at a strobe | largest of the search, corner's own conditions | 0.051 (ss) | 0.079 | 0.132 (ff) | mV | | CI |
+| VREF step at an edge of CMP_EN | against a line fitted before the edge, rise and fall, every trim_loop run | 0.15 | 0.22 | 0.38 (ss, rise) | mV | at most 1, project row | CI |
+| VREF after DONE | largest distance from the settled value from 0.5 ms after DONE | 0.00001 | 0.00001 | 0.0012 (ss) | % | at most 0.05, project row | CI |
+| VREF step at comparator power-up | VDDD ramps in 100 ns or 1 ms with CMP_EN high, 3 MOhm source | 0.63 | 0.69 | 0.70 (ff) | mV | at most 1, project row | CI |
+| Comparator VDDD current, CMP_EN low | transient, gmin 1e-15 | 0.0014 (ss) | 0.0065 | 0.042 (ff) | nA | at most 0.15, project row | CI |
+| Current out of VREF, CMP_EN low | transient, gmin 1e-15 | 0.0002 (ss) | 0.0009 | 0.071 (ff) | pA | at most 10, project row | CI |
+| Supply rejection, 100 Hz | 10 mV on VDDA, code 32 | 44.6 (ss) | 53.7 | 53.7 | dB | stretch, at least 60 | CI |
+| Supply rejection, 1 kHz | 10 mV on VDDA, code 32 | 36.6 (ss) | 48.5 | 49.3 (ff) | dB | stretch, at least 50 | CI |
+| Supply rejection, 10 kHz | 10 mV on VDDA, code 32 | 37.0 (ss) | 38.8 | 44.0 (ff) | dB | stretch, at least 45 | CI |
+| Output noise, 0.1 to 10 Hz | .noise, code 32 | 3.76 | 3.76 | 6.63 (ss) | uV rms | stretch, at most 5 | CI |
+| Output noise, 10 Hz to 100 kHz | .noise, code 32 | 36.1 (ff) | 36.9 | 43.1 (ss) | uV rms | stretch, at most 30 | CI |
+| Output noise density, 1 kHz | .noise, code 32 | 222 (ff) | 310 | 530 (ss) | nV/√Hz | stretch, at most 250 | CI |
 
 The specification bounds the core current at tt, 1.5 V and 27 C alone. The current rises about 34 times from 0 to 70 C at tt, and the core draws more than 100 nA above about 32 C at ff_hot, 43 C at tt and 55 C at ss_cold (Figure 3).
 
@@ -179,13 +181,14 @@ The noise bench settles the core in a 6 ms transient and guides the `.op` into t
 
 | Corner | Rejection, 100 Hz | 1 kHz | 10 kHz | Noise, 0.1 to 10 Hz | 10 Hz to 100 kHz | Density at 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 53.7 dB | 48.5 dB | 39.0 dB | 3.76 uV rms | 34.9 uV rms | 310 nV/√Hz |
-| ss_cold | 44.6 dB | 36.8 dB | 38.4 dB | 6.63 uV rms | 40.1 uV rms | 521 nV/√Hz |
-| ff_hot | 49.5 dB | 49.3 dB | 44.0 dB | 4.61 uV rms | 35.8 uV rms | 222 nV/√Hz |
+| tt | 53.7 dB | 48.5 dB | 38.8 dB | 3.76 uV rms | 36.9 uV rms | 310 nV/√Hz |
+| ss_cold | 44.6 dB | 36.6 dB | 37.0 dB | 6.63 uV rms | 43.1 uV rms | 530 nV/√Hz |
+| ff_hot | 49.5 dB | 49.3 dB | 44.0 dB | 4.61 uV rms | 36.1 uV rms | 222 nV/√Hz |
+| Stretch goal | at least 60 dB | at least 50 dB | at least 45 dB | at most 5 uV rms | at most 30 uV rms | at most 250 nV/√Hz |
 
-Every figure comes from the rejection and noise runs (`signoff sim` of psrr and noise at each corner, commit 432c176, extracted core). The `.op` agreed with the transient within 0.006 mV at every corner.
+Every figure comes from the CI run (extracted core and comparator, the comparator off). The wideband noise is about 2 uV rms higher than in the first runs of these benches on commit 432c176, which we attribute to VREF now seeing 0.002 pF of the comparator instead of 0.79 pF.
 
-The stretch goal of 60 dB at 100 Hz is missed at every corner. The paper that the topology follows quotes 58.7 dB at 100 Hz ("Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients", Dai and Lin). At tt the 100 Hz figure is the DC rejection that the line sensitivity gives (0.89 %/V is 54.0 dB). At ss_cold the loop's own response peaks near 1 kHz, so the rejection there is lower than at 10 kHz (design note on the core's supply rejection).
+The goals are stretch rows that gate nothing. Every rejection goal and the wideband noise goal are missed at every corner, the 0.1 to 10 Hz goal is missed at ss_cold, and the 1 kHz density goal is met at ff_hot alone. The paper that the topology follows quotes 58.7 dB at 100 Hz ("Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients", Dai and Lin). At tt the 100 Hz figure is the DC rejection that the line sensitivity gives (0.89 %/V is 54.0 dB). At ss_cold the loop's own response peaks near 1 kHz, so the rejection there is lower than at 10 kHz (design note on the core's supply rejection).
 
 ## Trim procedure
 
@@ -196,7 +199,7 @@ The stretch goal of 60 dB at 100 Hz is missed at every corner. The paper that th
 - Wait 0.5 ms after DONE, then measure VREF.
 - Read the code from TRIM[5:0] and blow it into the fuses.
 
-The comparator does not load VREF while it powers up or down. Its preamplifier's gate is parked on VTARGET while CMP_EN is low and for about 1.5 to 3.5 ms after CMP_EN rises, then a minimum switch joins it to VREF on a slow ramp, and that switch opens before the bias is switched off (design note on the comparator's quiet enable). ENABLE_FIGURES
+The comparator does not load VREF while it powers up or down. Its preamplifier's gate is parked on VTARGET while CMP_EN is low and for about 1.5 to 3.5 ms after CMP_EN rises, then a minimum switch joins it to VREF on a slow ramp, and that switch opens before the bias is switched off (design note on the comparator's quiet enable). In the CI runs VREF moves by 0.02 to 0.04 mV when CMP_EN rises and by 0.15 to 0.30 mV when it falls at 1.5 V and 27 C, and by 0.38 mV at the rise at ss_cold's own conditions, where the untrimmed gap to VTARGET is largest. From 0.5 ms after DONE VREF stays within 0.0012% of its settled value at every corner (row vref_after_done). On the extracted macro the step at the fall is 0.59 mV (`signoff run signoff/ibaref_top.toml` in the same CI run).
 
 FAIL is asserted in two cases:
 
@@ -259,16 +262,16 @@ The ready check covers the fit's ramps (10 us, 0.3, 3, 5, 7 and 10 ms) and brown
 | Self-checking testbench around the model, tt, 1.5 V, 27 C | 0 failures in 101 cases | 0 failures, at least 64 cases | CI, fsm_bench |
 | Reset from power-up with unknown inputs, Icarus | 0 unknown of 242 output bits checked | 0 unknown | CI, fsm_reset |
 | OpenROAD flow on sky130_fd_sc_hd, detailed-route violations | 0 | 0 | CI, fsm_flow |
-| Setup and hold slack, ss, 100 C, 1.60 V Liberty, 5% derate | 27.92 ns, 0.77 ns | at least 0 | CI, fsm_flow |
-| Setup and hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | 29.42 ns, 0.24 ns | at least 0 | CI, fsm_flow |
+| Setup and hold slack, ss, 100 C, 1.60 V Liberty, 5% derate | 28.39 ns, 0.28 ns | at least 0 | CI, fsm_flow |
+| Setup and hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | 29.65 ns, 0.12 ns | at least 0 | CI, fsm_flow |
 
-The testbench runs a target at the midpoint of every pair of adjacent codes, targets beyond both ends of the range (FAIL expected), comparator offsets of 0.45 and 0.55 of a step of both signs, START and RST_N during a search, and checks that the FSM's clock and the comparator strobe stop after DONE. The flow synthesises the controller with the kit's clock-gating cell in place of the behavioural gate and times it at 100 ns, because OpenSTA's single-precision times lose resolution at the 1 ms period of the 1 kHz clock. The synthesised controller has 114 cells.
+DONE rises 13 cycles after the edge that samples START in every case. The testbench runs a target at the midpoint of every pair of adjacent codes, targets beyond both ends of the range (FAIL expected), comparator offsets of 0.45 and 0.55 of a step of both signs, START and RST_N during a search, and checks that the FSM's clock and the comparator strobe stop after DONE. The flow synthesises the controller with the kit's clock-gating cell in place of the behavioural gate and times it at 100 ns, because OpenSTA's single-precision times lose resolution at the 1 ms period of the 1 kHz clock. The flow counts 126 instances at floorplan (CI run).
 
 ## Layout
 
 ![Macro](img/ibaref_top.png)
 
-The macro is 301.74 um by 176.33 um (53,204 um2), with every pin on m4 at its top edge. It holds the core, the comparator and a row of the nine buffers, with a ring on m5 for each of VDDA and VDDD and a VSS ring round both. It passes DRC, LVS and the LEF check in its own sign-off, and the FSM's trim search on its extracted netlist ends 0.13% from the nominal at tt (`signoff run signoff/ibaref_top.toml`, commit 6463aab). The LEF view is written by `make layout`.
+The macro covers 69,158 um2, about 301 um by 229 um, with every pin on m4 at its top edge. It holds the core, the comparator and a row of the nine buffers, with a ring on m5 for each of VDDA and VDDD and a VSS ring round both. It passes DRC, LVS and the LEF check in its own sign-off, and the FSM's trim search on its extracted netlist ends 0.13% from the nominal at tt (`signoff run signoff/ibaref_top.toml` in the CI run). The LEF view is written by `make layout`.
 
 ![Drawn core](img/ibaref_core.png)
 
@@ -276,7 +279,7 @@ The core is one cell of 149.4 um by 145.3 um (21,707 um2), drawn by `layout/ibar
 
 ![Drawn comparator](img/ibaref_comparator.png)
 
-The comparator is one cell of 128.3 um by 140.9 um (18,077 um2), drawn by `layout/ibaref_comparator.tcl` inside an n-tap guard ring on VDDD. Its input pair is a common-centroid quad (ABBA over BAAB) with dummies, its load stacks are placed segment by segment in the same pattern, and its StrongARM and latch are mirrored about their centre. It passes DRC and LVS (64 devices) in its own sign-off (Comparator run).
+The comparator is one cell of about 128 um by 198 um (25,372 um2), drawn by `layout/ibaref_comparator.tcl` inside an n-tap guard ring on VDDD. Its input pair is a common-centroid quad (ABBA over BAAB) with dummies, its load stacks are placed segment by segment in the same pattern, and its StrongARM and latch are mirrored about their centre. The handover of its input pair (switches, ramp stack and ramp capacitors) sits outside the matched rows. It passes DRC and LVS (110 devices) in its own sign-off (Comparator run).
 
 ## Plots
 
