@@ -167,7 +167,7 @@ Each part is trimmed at 1.5 V and 27 C by the FSM and the comparator, as trim_lo
 | ff_hot | 1.5 V | 193.2 | 158.0 to 207.5 | 4 | Datasheet |
 | ff_hot | 1.8 V | 193.9 | 156.7 to 207.7 | 4 | Datasheet |
 
-All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. Its worst run is 225.4 ppm/C (tt, 1.4 V, sample 1), and 3 of the 30 runs are above 200 ppm/C (CI, with the drawn comparator in the search). The figures differ from those of earlier CI runs (205.8 ppm/C worst before the start-up change, 213.2 ppm/C with the comparator's schematic), because the start-up's new devices change the order in which the kit draws the mismatch and the drawn comparator moves the search's decisions.  The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 12 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 389.3 ppm/C (ss_cold, 1.4 V, sample 1). Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.1 ppm/C, and ff_hot is met at 193.2 ppm/C, where the drawn comparator's search ends at code 20 (code 19 and 207.1 ppm/C with the comparator's schematic).
+All figures are in ppm/C. The specification bounds the trimmed TC at tt alone, at most 200 ppm/C across supply and mismatch, and **the extracted core misses that limit**. The table's tt rows come from the datasheet run, with the drawn comparator before its quiet enable, whose worst run is 225.4 ppm/C with 3 of 30 above 200 ppm/C. The CI run with the quiet enable gives 162.9 to 217.5 ppm/C over the same 30 runs, 5 of them above 200 ppm/C (tt, 1.4 V, sample 1, is again the worst), because the comparator's circuit and layout move the search's decisions. The row stays open after six recorded design attempts. The stretch goal of 80 ppm/C is missed by every run. At the other two corners, which the specification does not bind, all 30 ss_cold runs and 12 of the 30 ff_hot runs are above 200 ppm/C, and the worst is 389.3 ppm/C (ss_cold, 1.4 V, sample 1). Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.4 ppm/C, and ff_hot is met at 193.1 ppm/C in the CI run, where the drawn comparator's search ends at code 20 (code 19 and 207.1 ppm/C with the comparator's schematic).
 
 The trimmed curve is a bow with its peak near 20 to 25 C (Figure 1). Its curvature comes from the slope factor of nfet_g5v0d10v5, which falls with temperature at the core's low current density, and it alone sets a floor near 175 ppm/C at tt. The trim term is PTAT, while a process or mismatch offset is nearly constant in temperature, so every millivolt that the trim removes adds a tilt of about 15 ppm/C. The ss process is trimmed up by 7.7 mV (code 48) and the ff process down by 7.2 mV (code 19), so both corners end well above tt (design note on the third TC attempt). The mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that no trim removes (design note on the sixth TC attempt).
 
