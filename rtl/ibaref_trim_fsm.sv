@@ -22,8 +22,9 @@ module ibaref_trim_fsm (
   } state_t;
 
   localparam logic [5:0] RESET_CODE = 6'b100000;
-  // The comparator hands its input pair from VTARGET to VREF on a slow ramp that ends up to
-  // 3.7 ms after cmp_en rises, so the first strobe comes 5.5 cycles after it.
+  // The comparator hands its input pair from VTARGET to VREF on a slow ramp that ends 3.5 ms
+  // after cmp_en rises at ss, 0 C, and 4.4 ms on a slow mismatch sample, so the first strobe
+  // comes 5.5 cycles after it.
   localparam int SETTLE_CYCLES = 5;
 
   state_t     state;
