@@ -406,3 +406,51 @@ Checked and within budget by the second reviewer: the latch releases on EN-low p
 MSK never conduct together beyond that switch-over, a power-up with EN low moves VREF by at most
 0.01 mV, and the charge of MSI at the fall is at most 0.54 fC (0.27 mV on 2 pF by hand, 0.225 mV in
 ngspice at ff_hot).
+
+Core start-up bounded by the loop's returned current
+-----------------------------------------------------
+
+The plan of the start-up for the denser generator ("IBAREF core: a start-up kick that stops below the
+middle root") was given with the specification alone to a reviewer who had no part in it. It worked its
+cases in ngspice on a schematic core that held the planned start-up and the candidate generator, and by
+hand. It found no latch into the upper root, no stalled start and no settling miss in any case it ran
+(10 us to 10 ms ramps at ss, tt and ff from 0 to 70 C and 1.4 to 1.8 V, stopped ramps, dip ladders,
+long dips, MR at a half to an eighth of its width, and 12 and 10 mismatch seeds at ss, 0 C and ff,
+70 C). Its cases are S1 to S4. The change is not built in the product yet, so no row of CI covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Landing the start-up and the candidate generator in the schematics without the redrawn core
+       breaks LVS of the core's own sign-off, and the extracted rows would describe the old circuit.
+     - medium
+     - The change lands only together with the core redrawn from the size table.
+     - The core's own sign-off (LVS) and every row on the extracted core, once it lands.
+   * - S2
+     - The plan gave MR's current against M1's as 0.77 and 1.05 of their W/L ratio. A DC run gives 0.27
+       to 0.31 at ss, 0 C and 0.33 to 0.40 at ff, 90 C. The plan's k of 6.3 to 8.2 is right.
+     - low
+     - The plan's text is corrected.
+     - The plan's section on the changes after the review.
+   * - S3
+     - The root map leaves out 0 C at 1.8 V, where ss and ff both have a middle root (1281 and 1141 nA)
+       and the kick peaks are largest (343 and 350 nA, both ending in the low root), and the checks
+       leave out settling at tt and the crossing ff, 70 C, 1.4 V (183 us and 117 us in the review's runs).
+     - low
+     - The three cases join the checks of the plan.
+     - settle at every corner and the crossings run once outside CI, when the change is built.
+   * - S4
+     - At ss, 0 C KICK reaches VDDA only after about 14 ms, so MKX still drives 0.3 to 0.9 nA into X in the
+       first millisecond. A supply step from 1.4 to 1.8 V in 10 us pulls KICK to 0.64 V, MKX drives 93 nA
+       into X, and VREF rises by 13% and returns within 1% in 0.94 ms.
+     - low
+     - The plan states the real sequence, and a supply step joins the brown-out bench when the change is
+       built.
+     - brownout bench with an in-range supply step, when the change is built.

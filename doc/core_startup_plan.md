@@ -1,6 +1,6 @@
 # IBAREF core: a start-up kick that stops below the middle root
 
-The start-up injects a kick into the generator loop until the loop conducts. A kick that is larger than the loop can absorb below its middle root carries the loop into the upper, mirror-limited root, and the loop stays there once the kick ends. This plan bounds the kick by the loop's own returned current, so that the kick dies out before the loop current reaches the middle root at every corner where a low root exists. It is written for the denser generator of the screening candidate gen_l20_c10_long (M2 W=2.5 L=20, M1 and M3 W=31 L=9.2, ten mirror copies of W=13 L=6.5, M8 W=11.25), whose sizes are fixed.
+The start-up injects a kick into the generator loop until the loop conducts. A kick that is larger than the loop can absorb below its middle root carries the loop into the upper, mirror-limited root, and the loop stays there once the kick ends. This plan, with the changes after its review at the end, bounds the kick by the loop's own returned current, so that the kick dies out before the loop current reaches the middle root at every corner where a low root exists. It is written for the denser generator of the screening candidate gen_l20_c10_long (M2 W=2.5 L=20, M1 and M3 W=31 L=9.2, ten mirror copies of W=13 L=6.5, M8 W=11.25), whose sizes are fixed.
 
 ## Where the start-up stands
 
@@ -103,3 +103,12 @@ Without MR, with MK feeding NG through MKS, the 10 us ramp at ff, 70 C ends at 6
 | root map with the planned kick, on mismatch samples at ff, 70 and 90 C | kicked state under half the middle root on every sample |
 
 The settle, startup_slow and brownout runs go through `signoff sim` with `--schematic --samples 0` once the candidate's generator, its load and this start-up are in the schematics. The start-up margin rows on mismatch samples at ff_hot remain the sign-off check. The layout of the core is not redrawn in this step. MR and MKS, and the NM port of the start-up, are added to the size table when the candidate is drawn.
+
+## Changes after the review
+
+The plan was given with the specification alone to a reviewer who had no part in it. Its cases S1 to S4 stand in the design review. The plan takes these changes:
+
+- MR's current against M1's at the same gate voltage is 0.27 to 0.31 of their W/L ratio at ss, 0 C and 0.33 to 0.40 at ff, 90 C, not 0.77 and 1.05. The k of 6.3 to 8.2 in the tables is unchanged.
+- The root map gains 0 C at 1.8 V, where ss and ff have middle roots of 1281 and 1141 nA, and the checks gain settling at tt and the crossing ff, 70 C, 1.4 V.
+- At ss, 0 C KICK reaches VDDA only about 14 ms after the ramp, so MK, MKS and MKX do not turn off at once. MR takes MK's remainder, but MKX still drives 0.3 to 0.9 nA into X in the first millisecond, and a supply step from 1.4 to 1.8 V re-opens it. The brown-out bench gains such a step when the change is built.
+- The start-up lands only with the core redrawn from its size table, so that LVS and every extracted row describe the same circuit.
