@@ -55,7 +55,7 @@ The comparator's own rows of the project are met at every corner in the same run
 | Input capacitance on VREF with EN low, tt (cmp_off_input_cap) | at most 0.1 pF | 0.0022 pF |
 | Wrong decisions at the widest and smallest inputs of the search (comparator_decision_errors) | none | none |
 
-The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The comparator's decisions move with its circuit and layout, so the 30 CI runs differ from earlier ones (225.4 ppm/C worst, 3 of 30 above, on commit aac8351, before the comparator's quiet enable). The row binds at tt only. Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.4 ppm/C and stands in `signoff/pending` with the analysis, and ff_hot is met at 193.1 ppm/C.
+The trimmed-TC row is missed after six recorded design attempts, each with its design note. VREF bows over temperature because the slope factor of nfet_g5v0d10v5 falls with temperature at low current density, and the mismatch of M2 and M8 adds about 13 ppm/C of box TC per sigma, partly as a tilt that the PTAT trim cannot remove. The tc_trim bench takes its code from the FSM and comparator on the same sample and holds every temperature until VREF has settled. The comparator's decisions move with its circuit and layout, so the 30 CI runs differ from earlier ones (225.4 ppm/C worst, 3 of 30 above, on commit aac8351, before the comparator's quiet enable). A seventh attempt, the denser generator with the lower load device's body on its stack midpoint, gives 172.9 ppm/C worst over the same 30 runs on the schematic, but only once the loop starts in its low root: with today's start-up every run at 1.8 V latches in the upper root above 50 C. A start-up whose kick the loop's returned current takes away before the middle root is planned and reviewed, and it held the low root in every schematic transient up to ff, 90 C. Neither is in the product or the layout yet (design notes on the seventh TC attempt and on the start-up against the root map). The row binds at tt only. Of the project's rows at ss_cold and ff_hot (200 ppm/C at 1.5 V without mismatch), ss_cold is missed at 325.4 ppm/C and stands in `signoff/pending` with the analysis, and ff_hot is met at 193.1 ppm/C.
 
 The first run with every row on the extracted core (commit 9495376) missed the settling, 10 ms ramp and VDDD-off rows at ss_cold: the node that gates the start-up kick sat at the threshold of the NMOS capacitor meant to hold it low, so the kick ran weak. A larger capacitor holds it low, and longer kick devices keep the stronger kick from latching the loop in its high-current state at ff_hot (design note on the extracted core's slow start). Against the schematic of the first drawn core, the extracted core draws 45.6 nA at tt instead of 47.15 nA.
 
