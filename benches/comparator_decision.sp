@@ -45,22 +45,20 @@ Xdut vddd 0 inp inn clk en out ibaref_comparator
 * NEXT STAGE
 Xout out 0 0 vddd vddd cmp_out sky130_fd_sc_hd__buf_1
 
-* Input levels and the first strobe, read back in .control
+* Input levels, read back in .control, and the first strobe
 Vlarge large_node 0 dc {large_mv}
 Vsmall small_node 0 dc {small_mv}
-Vfirst first_node 0 dc {t_first}
+.csparam first_strobe = {t_first}
 
 .control
 set num_threads=1
-save inp inn clk out vddd large_node small_node first_node xdut.gp
+save inp inn clk out vddd large_node small_node xdut.gp
 
 * The smallest input leaves about 2 mV between OA and OB, which is near the default reltol's
 * error on nodes at 0.8 V and gives decisions that follow the time step. A tighter reltol settles it.
 option reltol=1e-5
-op
-let first = v(first_node)
-let stop = first + 5m
-set t_first = "$&first"
+let stop = first_strobe + 5m
+set t_first = "$&first_strobe"
 tran 10n $&stop 0 1u
 
 * DECISIONS
