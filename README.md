@@ -139,7 +139,7 @@ The tools are those of the machine's `chip` image: ngspice 45 with XSPICE and d_
 | `make` | Netlists every schematic from xschem into `build/netlist`, builds the FSM's cosimulation library with Verilator, draws the core, the comparator and the macro with Magic, and runs the main job: the whole circuit trimmed by the FSM at the typical corner, printing the final code, VREF and the trim error. |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the project's own tests (`tests/`). |
 
-`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit fba61e0 with an empty HOME it took 19 minutes 10 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 16 minutes, its six planted faults about 2 minutes, and the own sign-offs of the core, the comparator and the macro about 1 minute together. All four configurations ran: SIGNOFF OPEN on ibaref (45 of 47 rows met; the trimmed TC and the trimmed TC at ss_cold open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 249 project tests passed. A second clean-clone run on commit 5fb8cc5, whose changes since are an RTL comment and documents, printed the same figures and verdicts in 38 minutes 5 seconds, while design simulations outside CI shared the machine.
+`.ci/run` installs what it needs, then calls `make build` and `make test`. On a clean clone of commit fba61e0 with an empty HOME it took 19 minutes 10 seconds of wall time on 8 cores, of which the specification rows of `signoff/ibaref.toml` take about 16 minutes, its six planted faults about 2 minutes, and the own sign-offs of the core, the comparator and the macro about 1 minute together. All four configurations ran: SIGNOFF OPEN on ibaref (45 of 47 rows met; the trimmed TC and the trimmed TC at ss_cold open in `signoff/pending`), SIGNOFF PASS on ibaref_comparator, ibaref_core and ibaref_top, all seven planted faults caught, and 249 project tests passed. Two more clean-clone runs printed the same figures and verdicts: on commit 5fb8cc5 in 38 minutes 5 seconds, while design simulations outside CI shared the machine, and on commit f91f60e, whose changes since fba61e0 are an RTL comment, a simpler read of the first strobe's time in comparator_decision and documents, in 25 minutes 5 seconds.
 
 The datasheet's runs and plots are outside CI: `make datasheet` (`doc/datasheet.mk`) runs them and `make datasheet-plots` writes the plots from their logs. `make crossings` repeats the crossing runs, and `make screen-tc` runs the DC temperature screening of core candidates (design note on the TC screening).
 
