@@ -17,8 +17,8 @@ case, its severity, the fix, and the test or run that covers it now.
      - Fix
      - Covered by
    * - R1
-     - A StrongARM pair of 450 um² per side kicks VREF (3 MOhm) by about 200 mV at the strobe, so every
-       trial reads high and the search ends at code 0 with FAIL.
+     - A StrongARM pair of 450 um² per side kicks VREF (the benches' 3 MOhm source) by about 200 mV
+       at the strobe, so every trial reads high and the search ends at code 0 with FAIL.
      - high
      - EN-gated PMOS-input preamplifier with gain of 10 or more ahead of the StrongARM, holding the large pair.
      - comparator_offset with unequal source impedances (3 MOhm and 2 pF against 10 kOhm and 10 pF),

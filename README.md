@@ -2,7 +2,7 @@
 
 IBAREF is a trimmed nanowatt voltage reference hard macro for the always-on domain of SKY130 (sky130A) chips. Its output is the gate-source difference of a thick-oxide nfet_g5v0d10v5 and a thin-oxide nfet_01v8 that carry one subthreshold current. A self-biased generator built from the same two device types sets that current, and the load copies the generator's structure, following the current generator and active load of "Nano-Watt Voltage References with Sub-10 ppm/°C Temperature Coefficients" (Dai and Lin, Section 2). A 6-bit code adds binary-weighted segments to the NV load device through NMOS switches, so no load branch is ever switched off. A successive-approximation FSM on the digital supply finds the code against a target that the tester forces, with a comparator that is powered only during trim.
 
-The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script, passes DRC, LVS and its offset row in its own sign-off, and the rows simulate its extracted netlist too. Its input pair is parked on VTARGET while it is off and handed to VREF on a slow ramp after it is enabled, so switching it on and off moves VREF by well under 1 mV. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.34 mV on all 64 codes, and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The whole circuit runs as transistors at every corner and on mismatch samples, with the FSM in the loop through Verilator. The core (start-up, generator and load) is drawn by one Magic script, passes DRC, LVS and its core-current row in its own sign-off, and every row of the specification simulates its extracted netlist. The comparator is drawn by a second script, passes DRC, LVS and its offset row in its own sign-off, and the rows simulate its extracted netlist too. Its input pair is parked on VTARGET while it is off and handed to VREF on a slow ramp after it is enabled, so switching it on and off moves VREF by well under 1 mV. A real-number SystemVerilog model, fitted in CI from runs of the extracted core, agrees with the transistors within 0.23 mV on all 64 codes at each corner's own temperature and supply (model_agreement in the results below), and the FSM has a self-checking testbench around it, a reset test and a routed OpenROAD flow. Every row of the specification is met except the trimmed TC, which stays open in `signoff/pending`, and the start-up discharges its kick node after every dip of the supply, so the core returns from a brown-out within 1.65 ms at ss, 0 C. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -49,7 +49,7 @@ The comparator's own rows of the project are met at every corner in the same run
 |---|---|---|
 | VREF step at either edge of CMP_EN during the search (cmp_enable_step) | at most 1 mV | 0.38 mV (ss_cold, rise), 0.30 mV (ff_hot, fall) |
 | VREF from 0.5 ms after DONE, against its settled value (vref_after_done) | at most 0.05% | 0.0012% (ss_cold) |
-| VREF step while VDDD ramps in 100 ns or 1 ms with EN already high (cmp_powerup_step) | at most 1 mV | 0.70 mV (ff_hot) |
+| VREF step at comparator power-up: comparator alone, VREF from 3 MΩ and 2 pF, VDDD ramps in 100 ns or 1 ms with CMP_EN high; the macro's own wiring, which also moves VREF on a fast VDDD ramp with CMP_EN low, is not included (cmp_powerup_step) | at most 1 mV | 0.70 mV (ff_hot) |
 | VDDD current with EN low (cmp_off_vddd_current) | at most 0.15 nA | 0.042 nA (ff_hot) |
 | Current out of VREF with EN low (cmp_off_vref_current) | at most 10 pA | 0.07 pA (ff_hot) |
 | Input capacitance on VREF with EN low, tt (cmp_off_input_cap) | at most 0.1 pF | 0.0022 pF |
@@ -162,7 +162,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/ibaref
 | VDDA | supply | | Analog supply of the core, 1.4 to 1.8 V |
 | VDDD | supply | | Digital supply of the comparator and the trim-bus drivers, 1.6 to 1.95 V |
 | VSS | supply | | Ground |
-| VREF | out | VDDA | Reference output, for gate loads only (about 3 MΩ at tt) |
+| VREF | out | VDDA | Reference output, for gate loads only |
 | VTARGET | in | | Target forced by the tester during trim |
 | TRIM0..TRIM4 | in | VDDD | Trim code bits 0 to 4 from the FSM |
 | TRIM5_N | in | VDDD | Trim code bit 5, inverted. A low or unpowered bus means code 32 |

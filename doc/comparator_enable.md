@@ -18,7 +18,7 @@ The trim procedure waits 2.5 ms after DONE for this reason. The trim itself is n
 
 ## Cause
 
-With EN low, MTS holds TAIL at VSS. The pair's channel is then gone and the surface under its gates is depleted, so INP sees 0.78 pF. With EN high, TAIL sits at 1.27 V at tt and VSG is 1.05 V, so the pair is inverted and INP sees 1.55 pF (operating point and 1 kHz AC of the schematic comparator alone, scratch deck). The charge of that channel, and of a tail that swings by 1.27 V under the gates, is what moves. It is drawn from VREF within nanoseconds of each edge. VREF is a gate-only node of 3 MOhm at tt and about 11 MOhm at ss_cold, so it takes the whole step and gives it back on the core's own time constant.
+With EN low, MTS holds TAIL at VSS. The pair's channel is then gone and the surface under its gates is depleted, so INP sees 0.78 pF. With EN high, TAIL sits at 1.27 V at tt and VSG is 1.05 V, so the pair is inverted and INP sees 1.55 pF (operating point and 1 kHz AC of the schematic comparator alone, scratch deck). The charge of that channel, and of a tail that swings by 1.27 V under the gates, is what moves. It is drawn from VREF within nanoseconds of each edge. VREF is a gate-only node of about 11 MOhm at ss_cold, so it takes the whole step and gives it back on the core's own time constant.
 
 A keeper that held TAIL at its working voltage with leakage alone is not possible here, because that voltage (VREF plus the VSG of the working current) exists only while the tail current flows. Without MTS the tail floats, and with EN low it settles at 0.86 V in the operating point at tt, 0.4 V below its working level. Trapping the working charge on a floating tail would help the fall but not the first rise after power-up, because before that rise the tail's voltage is set by leakage alone. We therefore take the pair's gate off VREF instead.
 

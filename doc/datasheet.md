@@ -116,7 +116,7 @@ Minimum, typical and maximum are taken over the three corners, and the typical v
 | VREF excursion at a strobe | largest of the search, corner's own conditions | 0.051 (ss) | 0.079 | 0.132 (ff) | mV | | CI |
 | VREF step at an edge of CMP_EN | against a line fitted before the edge, rise and fall, every trim_loop run | 0.15 | 0.22 | 0.38 (ss, rise) | mV | at most 1, project row | CI |
 | VREF after DONE | largest distance from the settled value from 0.5 ms after DONE | 0.00001 | 0.00001 | 0.0012 (ss) | % | at most 0.05, project row | CI |
-| VREF step at comparator power-up | VDDD ramps in 100 ns or 1 ms with CMP_EN high, 3 MOhm source | 0.63 | 0.69 | 0.70 (ff) | mV | at most 1, project row | CI |
+| VREF step at comparator power-up | comparator alone, VREF from 3 MΩ and 2 pF, VDDD ramps in 100 ns or 1 ms with CMP_EN high; the macro's own wiring, which also moves VREF on a fast VDDD ramp with CMP_EN low, is not included | 0.63 | 0.69 | 0.70 (ff) | mV | at most 1, project row | CI |
 | Comparator VDDD current, CMP_EN low | transient, gmin 1e-15 | 0.0014 (ss) | 0.0065 | 0.042 (ff) | nA | at most 0.15, project row | CI |
 | Current out of VREF, CMP_EN low | transient, gmin 1e-15 | 0.0002 (ss) | 0.0009 | 0.071 (ff) | pA | at most 10, project row | CI |
 | Supply rejection, 100 Hz | 10 mV on VDDA, code 32 | 44.6 (ss) | 53.7 | 53.7 | dB | stretch, at least 60 | CI |
@@ -245,7 +245,7 @@ while ready is high, and 0 while it is low. ready rises t_delay after VDDA rises
 | v_release | 1.036 | 1.085 | 1.188 | V |
 | t_delay | 1.89 | 2.33 | 1.31 | ms |
 
-Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. The table and the figures below come from model_check in CI on a clean clone of commit aac8351 (extracted core, model in Icarus). t_delay is set at every corner by a fresh start on a ramp of a few milliseconds, where VREF overshoots longest (design note on the ringing after slow ramps).
+Each set is fitted at its corner's process with the temperature and supply terms taken over 0 to 70 C and 1.4 to 1.8 V. No run of the project compares the model with the transistors on all 64 codes away from each corner's own temperature and supply. The table and the figures below come from model_check in CI on a clean clone of commit aac8351 (extracted core, model in Icarus). t_delay is set at every corner by a fresh start on a ramp of a few milliseconds, where VREF overshoots longest (design note on the ringing after slow ramps).
 
 | Check | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
